@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------------------
+# Makefile  Build, simulation and sign-off targets
+# ------------------------------------------------------------------------------
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CONFIG  := signoff/redac.toml
+COSIM   := build/cosim/redac_cosim.so
+RTL     := rtl/redac_seq.sv
+HOST    := benches/cosim/redac_host.sv
+
+.PHONY: all cosim typ test pytest logic-quick signoff corners core model inl-sweep clean
+
+all: cosim
+
+# ---- Sequencer for co-simulation ----------------------------------------------
+# vlnggen names its library after the first .v file, and these sources are .sv,
+# so the library it writes as .so is renamed.
+$(COSIM): $(RTL) $(HOST)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --timing -Wno-fatal --top-module redac_host \
+	    ../../$(HOST) ../../$(RTL) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $(COSIM)
+
+cosim: $(COSIM)
+
+# ---- Typical conversion -------------------------------------------------------
+typ: $(COSIM)
+	signoff sim $(CONFIG) conv --corner tt | tee build/typ.log
+	@grep -E '^conv tt' build/typ.log | tr ',' '\n' | grep -E 'word_found|out_(16|511|512|1008)_mv' \
+	    | sed 's/^ *//' || { echo "make typ: the conversion printed no outputs"; exit 1; }
+
+# ---- Tests and sign-off -------------------------------------------------------
+test: pytest logic-quick signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic-quick:
+	rm -rf build/logic && mkdir -p build/logic
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module seq_quick_tb \
+	    --Mdir build/logic -o seq_quick_tb tests/logic/seq_quick_tb.sv $(RTL) > build/logic/build.log 2>&1 \
+	    || { tail -20 build/logic/build.log; exit 1; }
+	build/logic/seq_quick_tb | tee build/logic/run.log
+	@grep -q '^PASS' build/logic/run.log
+
+signoff: $(COSIM)
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# ---- Later work ---------------------------------------------------------------
+corners core model inl-sweep:
+	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,38 @@
+* pdown: analog supply and reference current in power-down
+.param sel2=0 sel1=1 sel0=1
+
+* Supplies and reference
+vdda  vdda  0 {vdd}
+vvref vrefs 0 {vref}
+rref  vrefs vref 50
+
+* Macro and load
+.include $ROOT/spice/redac_top.sp
+xtop vdda 0 vref out drvh drvl preg prer trk hld csmp cmpclk pda cmpq redac_top
+cload out 0 10p
+
+.include $ROOT/benches/seq_io.inc
+
+.tran 1e-6 100e-6 0 0.5e-6
+.control
+set num_threads=1
+save i(vdda) i(vvref) v(done) v(pda) v(out)
+run
+meas tran pda_min min v(pda) from=20e-6 to=100e-6
+meas tran done_max max v(done)
+meas tran idda_avg avg i(vdda) from=50e-6 to=100e-6
+meas tran iref_avg avg i(vvref) from=50e-6 to=100e-6
+meas tran out_max max v(out) from=50e-6 to=100e-6
+let i_analog_ua = -(idda_avg + iref_avg) * 1e6
+let i_reference_ua = -iref_avg * 1e6
+let out_pd_mv = out_max * 1e3
+* Figures only when the sequencer really held the macro down
+if pda_min > 0.5 and done_max > 0.5
+  echo "i_analog_ua = $&i_analog_ua"
+  echo "i_reference_ua = $&i_reference_ua"
+  echo "out_pd_mv = $&out_pd_mv"
+else
+  echo "pdown: the sequencer did not hold the macro in power-down"
+end
+.endc
+.end

@@ -1,0 +1,41 @@
+# ------------------------------------------------------------------------------
+# supply.py  Analog supply current over whole frames
+# ------------------------------------------------------------------------------
+import sys
+
+from redacmeas.waves import WaveError, load_wrdata, rising_edges, average, print_figures
+
+FIRST_MARK = 1
+FRAMES = 3
+
+
+def figures(path, threshold=0.5):
+    waves = load_wrdata(path, ["idda", "iref", "mark"])
+    time = waves["time"]
+    marks = rising_edges(time, waves["mark"], threshold)
+    if len(marks) < FIRST_MARK + FRAMES + 1:
+        raise WaveError(f"expected at least {FIRST_MARK + FRAMES + 1} frame markers, found {len(marks)}")
+    start, stop = marks[FIRST_MARK], marks[FIRST_MARK + FRAMES]
+    analog = average(time, waves["idda"], start, stop)
+    reference = average(time, waves["iref"], start, stop)
+    return {
+        "i_analog_ua":    (analog + reference) * 1e6,
+        "i_reference_ua": reference * 1e6,
+        "frame_us":       (stop - start) / FRAMES * 1e6,
+    }
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m redacmeas.supply FILE", file=sys.stderr)
+        return 2
+    try:
+        print_figures(figures(argv[0]))
+    except (WaveError, ValueError) as error:
+        print(f"supply: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,126 @@
+// -----------------------------------------------------------------------------
+// seq_quick_tb.sv  Quick sequencer check on an ideal RC network
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module seq_quick_tb;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        pd = 1'b1;
+  logic        cal = 1'b0;
+  logic        word_load = 1'b0;
+  logic        delay_load = 1'b0;
+  logic [9:0]  code = 10'd512;
+  logic [12:0] word_in = '0;
+  logic [12:0] word_out;
+  logic [4:0]  delay_in = '0;
+  logic        word_valid, ready, drvh, drvl, preg, prer, trk, hld, csmp, cmpclk, pda;
+  logic        cmpq = 1'b0;
+
+  // Network: 25 us, 0.8 V reference, 32 pF network and 4 pF Ccal, comparator offset 10 mV
+  real tau_ns = 25000.0;
+  real vref   = 0.8;
+  real offset = 0.010;
+  real v      = 0.0;
+  real vcal   = 0.0;
+  int  errors = 0;
+
+  always #5 clk = ~clk;
+
+  redac_seq dut (
+    .CLK(clk), .RST_N(rst_n), .CODE(code), .PD(pd), .CAL(cal), .WORD_IN(word_in),
+    .WORD_LOAD(word_load), .DELAY_IN(delay_in), .DELAY_LOAD(delay_load), .WORD_OUT(word_out),
+    .WORD_VALID(word_valid), .READY(ready), .DRVH(drvh), .DRVL(drvl), .PREG(preg), .PRER(prer),
+    .TRK(trk), .HLD(hld), .CSMP(csmp), .CMPCLK(cmpclk), .PDA(pda), .CMPQ(cmpq));
+
+  // Network, one half clock at a time
+  always @(clk) begin
+    real decay;
+    decay = $exp(-5.0 / tau_ns);
+    if (preg)              v = 0.0;
+    else if (prer)         v = vref;
+    else if (drvh && !drvl) v = vref + (v - vref) * decay;
+    else if (drvl && !drvh) v = v * decay;
+    if (csmp) begin
+      v    = (v * 32.0 + vcal * 4.0) / 36.0;
+      vcal = v;
+    end
+  end
+
+  always @(posedge cmpclk) cmpq = (v > vcal + offset);
+
+  // Overlap checks
+  always @(clk) begin
+    if (drvh && drvl) begin
+      $display("FAIL DRVH and DRVL overlap at %0t", $time);
+      errors++;
+    end
+    if (trk && hld) begin
+      $display("FAIL TRK and HLD overlap at %0t", $time);
+      errors++;
+    end
+    if (preg && prer) begin
+      $display("FAIL PREG and PRER overlap at %0t", $time);
+      errors++;
+    end
+  end
+
+  // Both track transitions leave two clocks with TRK and HLD open
+  realtime hold_fell, track_fell;
+  always @(negedge hld) hold_fell = $realtime;
+  always @(negedge trk) track_fell = $realtime;
+  always @(posedge trk) if (!pd && $realtime - hold_fell < 20.0) begin
+    $display("FAIL track closed %0.1f ns after hold opened", $realtime - hold_fell);
+    errors++;
+  end
+  always @(posedge hld) if ($realtime - track_fell < 20.0) begin
+    $display("FAIL hold closed %0.1f ns after track opened", $realtime - track_fell);
+    errors++;
+  end
+
+  // Network at the end of each conversion, read as the track opens
+  real held;
+  always @(negedge trk) held = v;
+
+  task automatic expect_code(input int value, input real expected);
+    code = 10'(value);
+    repeat (2) @(posedge hld);
+    if (held / vref * 1024.0 < expected - 0.5 || held / vref * 1024.0 > expected + 0.5) begin
+      $display("FAIL code %0d gave %f LSB, expected %f", value, held / vref * 1024.0, expected);
+      errors++;
+    end
+  endtask
+
+  initial begin
+    real ideal, gain;
+    ideal = tau_ns * $ln(2.0) / 5.0;
+    repeat (10) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (100) @(negedge clk);
+    pd = 1'b0;
+    wait (word_valid);
+    if (word_out < ideal - 1.0 || word_out > ideal + 1.0) begin
+      $display("FAIL word %0d, ideal %f", word_out, ideal);
+      errors++;
+    end
+
+    // Tdel of 8 clocks loses 80 ns of 25 us
+    gain = $exp(-80.0 / tau_ns);
+    expect_code(511, 511.0 * gain);
+    expect_code(1008, 1008.0 * gain);
+
+    @(negedge clk);
+    delay_in   = 5'd0;
+    delay_load = 1'b1;
+    @(negedge clk);
+    delay_load = 1'b0;
+    expect_code(16, 16.0);
+
+    if (errors == 0) $display("PASS word %0d ideal %f", word_out, ideal);
+    else             $display("FAIL %0d errors", errors);
+    $finish;
+  end
+
+endmodule
