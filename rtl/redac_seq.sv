@@ -9,7 +9,7 @@ module redac_seq #(
   parameter int PRER_CLOCKS    = 1000,
   parameter int TRACK_CLOCKS   = 500,
   parameter int GAP_CLOCKS     = 2,
-  parameter int SHARE_CLOCKS   = 100,
+  parameter int SHARE_CLOCKS   = 400,
   parameter int COMPARE_CLOCKS = 400,
   parameter int DELAY_RESET    = 8,
   parameter int M_BASE         = 2048

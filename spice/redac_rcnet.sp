@@ -5,23 +5,23 @@
 
 * Resistor, 16 series segments of res_high_po
 * w 0.69 um: narrowest width with the full contact row, least Cpar per ohm
-* l 105 um each: sets tau0 near 25 us with the 32 pF array
-xr1  XDRV n1  VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr2  n1   n2  VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr3  n2   n3  VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr4  n3   n4  VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr5  n4   n5  VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr6  n5   n6  VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr7  n6   n7  VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr8  n7   n8  VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr9  n8   n9  VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr10 n9   n10 VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr11 n10  n11 VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr12 n11  n12 VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr13 n12  n13 VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr14 n13  n14 VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr15 n14  n15 VSSA sky130_fd_pr__res_high_po w=0.69 l=105
-xr16 n15  NRC VSSA sky130_fd_pr__res_high_po w=0.69 l=105
+* l 105.13 um each: tau0 = 25.0 us at tt with the 32 pF array and the driver
+xr1  XDRV n1  VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr2  n1   n2  VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr3  n2   n3  VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr4  n3   n4  VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr5  n4   n5  VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr6  n5   n6  VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr7  n6   n7  VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr8  n7   n8  VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr9  n8   n9  VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr10 n9   n10 VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr11 n10  n11 VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr12 n11  n12 VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr13 n12  n13 VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr14 n13  n14 VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr15 n14  n15 VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
+xr16 n15  NRC VSSA sky130_fd_pr__res_high_po w=0.69 l=105.13
 
 * Capacitor, 16 MIM units in parallel
 * 31 x 31 um each: about 2.0 pF a unit, 32 pF in all
