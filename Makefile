@@ -26,9 +26,10 @@ cosim: $(COSIM)
 
 # ---- Typical conversion -------------------------------------------------------
 typ: $(COSIM)
-	signoff sim $(CONFIG) conv --corner tt | tee build/typ.log
-	@grep -E '^conv tt' build/typ.log | tr ',' '\n' | grep -E 'word_found|out_(16|511|512|1008)_mv' \
-	    | sed 's/^ *//' || { echo "make typ: the conversion printed no outputs"; exit 1; }
+	signoff sim $(CONFIG) conv --corner tt --samples 0 --out build/signoff/typ | tee build/typ.log
+	@grep -E '^conv tt:' build/typ.log | sed 's/^conv tt: //' | tr ',' '\n' \
+	    | grep -E 'word_found|out_(16|511|512|1008)_mv' | sed 's/^ *//; s/=/ = /' | grep . \
+	    || { echo "make typ: the conversion printed no outputs"; exit 1; }
 
 # ---- Tests and sign-off -------------------------------------------------------
 test: pytest logic-quick signoff
@@ -42,7 +43,8 @@ logic-quick:
 	    --Mdir build/logic -o seq_quick_tb tests/logic/seq_quick_tb.sv $(RTL) > build/logic/build.log 2>&1 \
 	    || { tail -20 build/logic/build.log; exit 1; }
 	build/logic/seq_quick_tb | tee build/logic/run.log
-	@grep -q '^PASS' build/logic/run.log
+	build/logic/seq_quick_tb +tau=22360 | tee -a build/logic/run.log
+	@test "$$(grep -c '^PASS' build/logic/run.log)" = 2
 
 signoff: $(COSIM)
 	@for config in signoff/*.toml; do \

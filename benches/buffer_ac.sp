@@ -1,20 +1,26 @@
-* buffer_ac: loop gain, DC error and step of the output buffer
+* buffer_ac: loop gain, DC error, offset exchange and steps of the output buffer
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
 * ------------------------------------------------------------------------------
-vdd    vdda   0      {vdd}
-vbuf   vbuf   0      {vdd}
-vbias  vbias  0      {vdd}
-vpd    pdsrc  0      0
-rpd    pdsrc  pd     1k
+vdd    vdda    0      {vdd}
+vbuf   vbuf    0      {vdd}
+vbias  vbias   0      {vdd}
+vpd    pdsrc   0      0
+rpd    pdsrc   pd     1k
+vxch   xchsrc  0      0
+rxch   xchsrc  xch    1k
+* The buffers of the transient stay powered down in the operating points and AC
+* runs, which keeps each operating point short.
+vpdt   pdtsrc  0      {vdd}
+rpdt   pdtsrc  pdt    1k
 
 * ------------------------------------------------------------------------------
 * Loop gain: loop broken between OUT and FB, AC injected into FB
 * ------------------------------------------------------------------------------
 vlev   lev    0      0.4
 xbias1 vdda   0      ibp1 pd redac_bias
-xloop  vdda   0      lev  fb1  out1 ibp1 pd redac_buffer
+xloop  vdda   0      lev  fb1  out1 ibp1 pd xch redac_buffer
 lbreak out1   fb1    1e12
 cbreak fb1    inj    1e3
 vinj   inj    0      dc 0 ac 1
@@ -25,146 +31,307 @@ cload1 out1   0      10p
 * ------------------------------------------------------------------------------
 xbias2 vdda   0      ibp2 pd redac_bias
 vcin   bin2   lev    dc 0 ac 1
-xfol   vdda   0      bin2 out2 out2 ibp2 pd redac_buffer
+xfol   vdda   0      bin2 out2 out2 ibp2 pd xch redac_buffer
 cload2 out2   0      14p
 
 * ------------------------------------------------------------------------------
-* Step: 0 to 0.8 V at 1 us, down to 12.5 mV at 13 us, into 14 pF
+* Steps and exchange, into 14 pF and 4 pF
 * ------------------------------------------------------------------------------
-vstep  stepsrc 0     pwl(0 0 1e-6 0 1.0002e-6 0.8 13e-6 0.8 13.0002e-6 0.0125)
+* Track steps from 0 to 0.8 V at 1 us and down to 12.5 mV at 13 us, each 20 ns
+* after XCH falls, as the sequencer drives it before TRK rises. XCH rises at 8,
+* 20 and 27 us, and 10 ns later the input moves by 30 mV (down at 0.8 V, up from
+* 12.5 mV, down to 27.5 mV), which stands for twice an offset of 15 mV appearing
+* as the inputs are exchanged. The last case ends above 12.5 mV, so that a
+* mismatch sample with a positive offset still has a reachable output in hold.
+vstep  stepsrc 0     pwl(0 0 1e-6 0 1.0002e-6 0.8 8.01e-6 0.8 8.0102e-6 0.77 13e-6 0.77
++                        13.0002e-6 0.0125 20.01e-6 0.0125 20.0102e-6 0.0425
++                        25e-6 0.0425 25.0002e-6 0.0575 27.01e-6 0.0575 27.0102e-6 0.0275)
 rstep  stepsrc bin3  1k
-xbias3 vbias  0      ibp3 pd redac_bias
-xstep  vbuf   0      bin3 out3 out3 ibp3 pd redac_buffer
+vxtrk  xtrksrc 0     pwl(0 {vdd} 0.98e-6 {vdd} 0.9802e-6 0 8e-6 0 8.0002e-6 {vdd}
++                        12.98e-6 {vdd} 12.9802e-6 0 20e-6 0 20.0002e-6 {vdd}
++                        24.98e-6 {vdd} 24.9802e-6 0 27e-6 0 27.0002e-6 {vdd})
+rxtrk  xtrksrc xtrk  1k
+xbias3 vbias  0      ibp3 pdt redac_bias
+xstep  vbuf   0      bin3 out3 out3 ibp3 pdt xtrk redac_buffer
 cload3 out3   0      14p
+xbias4 vdda   0      ibp4 pdt redac_bias
+xstep4 vdda   0      bin3 out4 out4 ibp4 pdt xtrk redac_buffer
+cload4 out4   0      4p
 
-* Gear integration, as trapezoidal steps drift slowly in the bias currents
-.option method=gear
+* Injection: the input floats on a 4 pF hold capacitor, set through 1 GOhm
+vhlo   hlo     0     0.0125
+vhhi   hhi     0     0.8
+rhlo   hlo     hold8 1e9
+rhhi   hhi     hold9 1e9
+chold8 hold8   0     4p
+chold9 hold9   0     4p
+.nodeset v(hold8)=0.0125 v(hold9)=0.8
+xbias8 vdda   0      ibp8 pdt redac_bias
+xex8   vdda   0      hold8 out8 out8 ibp8 pdt xtrk redac_buffer
+cload8 out8   0      14p
+xbias9 vdda   0      ibp9 pdt redac_bias
+xex9   vdda   0      hold9 out9 out9 ibp9 pdt xtrk redac_buffer
+cload9 out9   0      14p
+
+* Gear integration, as trapezoidal steps drift slowly in the bias currents.
+* 1e15 Ohm from every node to ground: without it the time step stalled at some
+* control edges in the transient. It adds 1 fA per volt, far below any figure.
+.option method=gear rshunt=1e15
 
 .control
 set num_threads=1
+let vsupply = 0
 
 * failing defaults, kept where a measure does not run
-let offset = 0
-let input = 0
 let err_12m_uv = 1e9
+let res_12m_uv = 1e9
 let a1_12m_db = -1
 let cin_12m_ff = 1e9
-let pm_12m_10p = -1
-let ugf_12m_10p = -1
-let pm_12m_14p = -1
-let ugf_12m_14p = -1
+let pm_12m_track = -1
+let pm_12m_hold = -1
 let err_400m_uv = 1e9
+let res_400m_uv = 1e9
 let a1_400m_db = -1
 let cin_400m_ff = 1e9
-let pm_400m_10p = -1
-let ugf_400m_10p = -1
-let pm_400m_14p = -1
-let ugf_400m_14p = -1
+let pm_400m_track = -1
+let pm_400m_hold = -1
 let err_800m_uv = 1e9
+let res_800m_uv = 1e9
 let a1_800m_db = -1
 let cin_800m_ff = 1e9
-let pm_800m_10p = -1
-let ugf_800m_10p = -1
-let pm_800m_14p = -1
-let ugf_800m_14p = -1
+let pm_800m_track = -1
+let pm_800m_hold = -1
+let offset = 0
+let input = 0
+let out_track = 0
+let a1_low = -1
+let ugf_mhz = -1
+let ugf_12m_mhz = -1
 let dc_gain_db = -1
 let tail_800m_mv = -1
 let t_rise_us = 1e9
 let t_fall_us = 1e9
+let t_exch_us = 1e9
+let inj_12m_uv = 1e9
+let inj_800m_uv = 1e9
 let idd_ua = 1e9
 let ibias_ua = 1e9
+let out_floor_mv = 1e9
 
-* Offset at 0.4 V. Each level below is set at OUT by moving BIN by the offset,
-* so a mismatch sample with a negative offset still reaches 12.5 mV.
+* Steps, exchange and supply current. The transient runs first, from its own
+* operating point, as an operating point left by the AC runs stalled its first
+* XCH edge in some mismatch samples.
+alter vpdt dc = 0
+tran 20e-9 32e-6
+meas tran final_rise find v(out3) at=7.9e-6
+meas tran final_fall find v(out3) at=19.9e-6
+let error_rise = abs(v(out3) - final_rise)
+let error_fall = abs(v(out3) - final_fall)
+meas tran settle_rise when error_rise=390e-6 fall=last from=1e-6 to=7.9e-6
+meas tran settle_fall when error_fall=390e-6 fall=last from=13e-6 to=19.9e-6
+let ibuf = -1
+let ibias = -1
+meas tran ibuf avg i(vbuf) from=6e-6 to=7.9e-6
+meas tran ibias avg i(vbias) from=6e-6 to=7.9e-6
+let t_rise_us = (settle_rise - 1e-6) * 1e6
+let t_fall_us = (settle_fall - 13e-6) * 1e6
+let idd_ua = -ibuf * 1e6
+let ibias_ua = -ibias * 1e6
+
+* Exchange settling to 0.1 LSB, from the XCH edge. Each measure starts from a
+* negative value, so that one that does not run leaves the failing default.
+let t_exch_max = 0
+let exch_missing = 0
+foreach node out3 out4
+  foreach start 8e-6 20e-6 27e-6
+    let t_end = $start + 4.9e-6
+    let final_exch = 0
+    let settle_exch = -1
+    meas tran final_exch find v($node) at=$&t_end
+    let error_exch = abs(v($node) - final_exch)
+    meas tran settle_exch when error_exch=78e-6 fall=last from=$start to=$&t_end
+    if settle_exch < 0
+      let exch_missing = 1
+    end
+    let t_case = (settle_exch - $start) * 1e6
+    if t_case > t_exch_max
+      let t_exch_max = t_case
+    end
+  end
+end
+if exch_missing = 0
+  let t_exch_us = t_exch_max
+end
+
+* Injection onto the held node at the first exchange, less the drift through
+* 1 GOhm, which is taken from the 3 us before the exchange
+meas tran hold_early find v(hold8) at=4.9e-6
+meas tran hold_before find v(hold8) at=7.9e-6
+meas tran hold_after find v(hold8) at=12.9e-6
+let inj_12m_uv = 1e6 * (hold_after - hold_before - (hold_before - hold_early) * 5 / 3)
+meas tran hold_early find v(hold9) at=4.9e-6
+meas tran hold_before find v(hold9) at=7.9e-6
+meas tran hold_after find v(hold9) at=12.9e-6
+let inj_800m_uv = 1e6 * (hold_after - hold_before - (hold_before - hold_early) * 5 / 3)
+
+let vsupply = v(vdda)[0]
+alter vpdt dc = $&vsupply
+
+* Offset at 0.4 V in track. Each level below is set at OUT by moving BIN by the
+* offset, so a mismatch sample with a negative offset still reaches 12.5 mV.
 op
 let offset = v(out1) - v(lev)
 
-* level 0.0125 V
+* level 0.0125 V, track
+alter vxch dc = 0
 let input = 0.0125 - offset
 alter vlev dc = $&input
 op
 let err_12m_uv = 1e6 * (v(out1) - v(lev))
-alter cload1 = 10e-12
-ac dec 20 1e-3 1e9
-let loop_db = db(-v(out1) / v(fb1))
-let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
-meas ac ugf when loop_db=0
-meas ac phase_ugf find loop_deg at=ugf
-meas ac phase_low find loop_deg at=1e-3
-let pm_12m_10p = 180 + phase_ugf - phase_low
-let ugf_12m_10p = ugf / 1e6
-alter cload1 = 14e-12
-ac dec 20 1e-3 1e9
-let loop_db = db(-v(out1) / v(fb1))
-let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
-meas ac ugf when loop_db=0
-meas ac phase_ugf find loop_deg at=ugf
-meas ac phase_low find loop_deg at=1e-3
-let pm_12m_14p = 180 + phase_ugf - phase_low
-let ugf_12m_14p = ugf / 1e6
+foreach load 4e-12 10e-12 14e-12
+  alter cload1 = $load
+  ac dec 20 1e-3 1e9
+  let loop_db = db(-v(out1) / v(fb1))
+  let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  meas ac ugf when loop_db=0
+  meas ac phase_ugf find loop_deg at=ugf
+  meas ac phase_low find loop_deg at=1e-3
+  let pm = 180 + phase_ugf - phase_low
+  if pm_12m_track < 0
+    let pm_12m_track = pm
+  end
+  if pm < pm_12m_track
+    let pm_12m_track = pm
+  end
+end
 let stage_db = db(v(xloop.stage1) / v(fb1))
 let cin = -imag(i(vcin)) / (2 * pi * frequency)
 meas ac a1_low find stage_db at=1e-3
 meas ac cin_1k find cin at=1e3
 let a1_12m_db = a1_low
 let cin_12m_ff = abs(cin_1k) * 1e15
+let ugf_12m_mhz = ugf / 1e6
 
-* level 0.4 V
+* lowest output in track, input 20 mV below VSSA
+alter vlev dc = -0.02
+op
+let out_floor_mv = 1e3 * v(out1)
+
+* level 0.0125 V, hold: track input at the level, then BIN at the track output
+alter vlev dc = 0.0125
+op
+let out_track = v(out1)
+alter vxch dc = $&vsupply
+alter vlev dc = $&out_track
+op
+let res_12m_uv = 1e6 * (v(out1) - 0.0125)
+foreach load 4e-12 10e-12 14e-12
+  alter cload1 = $load
+  ac dec 20 1e-3 1e9
+  let loop_db = db(-v(out1) / v(fb1))
+  let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  meas ac ugf when loop_db=0
+  meas ac phase_ugf find loop_deg at=ugf
+  meas ac phase_low find loop_deg at=1e-3
+  let pm = 180 + phase_ugf - phase_low
+  if pm_12m_hold < 0
+    let pm_12m_hold = pm
+  end
+  if pm < pm_12m_hold
+    let pm_12m_hold = pm
+  end
+end
+let stage_db = db(v(xloop.stage1) / v(fb1))
+meas ac a1_low find stage_db at=1e-3
+if a1_low < a1_12m_db
+  let a1_12m_db = a1_low
+end
+
+* level 0.4 V, track
+alter vxch dc = 0
 let input = 0.4 - offset
 alter vlev dc = $&input
 op
 let err_400m_uv = 1e6 * (v(out1) - v(lev))
-alter cload1 = 10e-12
-ac dec 20 1e-3 1e9
-let loop_db = db(-v(out1) / v(fb1))
-let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
-meas ac ugf when loop_db=0
-meas ac phase_ugf find loop_deg at=ugf
-meas ac phase_low find loop_deg at=1e-3
-let pm_400m_10p = 180 + phase_ugf - phase_low
-let ugf_400m_10p = ugf / 1e6
-alter cload1 = 14e-12
-ac dec 20 1e-3 1e9
-let loop_db = db(-v(out1) / v(fb1))
-let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
-meas ac ugf when loop_db=0
-meas ac phase_ugf find loop_deg at=ugf
-meas ac phase_low find loop_deg at=1e-3
-let pm_400m_14p = 180 + phase_ugf - phase_low
-let ugf_400m_14p = ugf / 1e6
+foreach load 4e-12 10e-12 14e-12
+  alter cload1 = $load
+  ac dec 20 1e-3 1e9
+  let loop_db = db(-v(out1) / v(fb1))
+  let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  meas ac ugf when loop_db=0
+  meas ac phase_ugf find loop_deg at=ugf
+  meas ac phase_low find loop_deg at=1e-3
+  let pm = 180 + phase_ugf - phase_low
+  if pm_400m_track < 0
+    let pm_400m_track = pm
+  end
+  if pm < pm_400m_track
+    let pm_400m_track = pm
+  end
+end
 let stage_db = db(v(xloop.stage1) / v(fb1))
 let cin = -imag(i(vcin)) / (2 * pi * frequency)
 meas ac a1_low find stage_db at=1e-3
 meas ac cin_1k find cin at=1e3
 let a1_400m_db = a1_low
 let cin_400m_ff = abs(cin_1k) * 1e15
+let ugf_mhz = ugf / 1e6
 meas ac loop_low find loop_db at=1e-3
 let dc_gain_db = loop_low
 
-* level 0.8 V
+* level 0.4 V, hold: track input at the level, then BIN at the track output
+alter vlev dc = 0.4
+op
+let out_track = v(out1)
+alter vxch dc = $&vsupply
+alter vlev dc = $&out_track
+op
+let res_400m_uv = 1e6 * (v(out1) - 0.4)
+foreach load 4e-12 10e-12 14e-12
+  alter cload1 = $load
+  ac dec 20 1e-3 1e9
+  let loop_db = db(-v(out1) / v(fb1))
+  let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  meas ac ugf when loop_db=0
+  meas ac phase_ugf find loop_deg at=ugf
+  meas ac phase_low find loop_deg at=1e-3
+  let pm = 180 + phase_ugf - phase_low
+  if pm_400m_hold < 0
+    let pm_400m_hold = pm
+  end
+  if pm < pm_400m_hold
+    let pm_400m_hold = pm
+  end
+end
+let stage_db = db(v(xloop.stage1) / v(fb1))
+meas ac a1_low find stage_db at=1e-3
+if a1_low < a1_400m_db
+  let a1_400m_db = a1_low
+end
+
+* level 0.8 V, track
+alter vxch dc = 0
 let input = 0.8 - offset
 alter vlev dc = $&input
 op
-let tail_800m_mv = 1e3 * (v(vdda) - v(xloop.tail))
 let err_800m_uv = 1e6 * (v(out1) - v(lev))
-alter cload1 = 10e-12
-ac dec 20 1e-3 1e9
-let loop_db = db(-v(out1) / v(fb1))
-let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
-meas ac ugf when loop_db=0
-meas ac phase_ugf find loop_deg at=ugf
-meas ac phase_low find loop_deg at=1e-3
-let pm_800m_10p = 180 + phase_ugf - phase_low
-let ugf_800m_10p = ugf / 1e6
-alter cload1 = 14e-12
-ac dec 20 1e-3 1e9
-let loop_db = db(-v(out1) / v(fb1))
-let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
-meas ac ugf when loop_db=0
-meas ac phase_ugf find loop_deg at=ugf
-meas ac phase_low find loop_deg at=1e-3
-let pm_800m_14p = 180 + phase_ugf - phase_low
-let ugf_800m_14p = ugf / 1e6
+let tail_800m_mv = 1e3 * (v(vdda) - v(xloop.tail))
+foreach load 4e-12 10e-12 14e-12
+  alter cload1 = $load
+  ac dec 20 1e-3 1e9
+  let loop_db = db(-v(out1) / v(fb1))
+  let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  meas ac ugf when loop_db=0
+  meas ac phase_ugf find loop_deg at=ugf
+  meas ac phase_low find loop_deg at=1e-3
+  let pm = 180 + phase_ugf - phase_low
+  if pm_800m_track < 0
+    let pm_800m_track = pm
+  end
+  if pm < pm_800m_track
+    let pm_800m_track = pm
+  end
+end
 let stage_db = db(v(xloop.stage1) / v(fb1))
 let cin = -imag(i(vcin)) / (2 * pi * frequency)
 meas ac a1_low find stage_db at=1e-3
@@ -172,38 +339,52 @@ meas ac cin_1k find cin at=1e3
 let a1_800m_db = a1_low
 let cin_800m_ff = abs(cin_1k) * 1e15
 
-* step response and supply current
-alter vlev dc = 0.4
-tran 5e-9 26e-6
-meas tran final_rise find v(out3) at=12.5e-6
-meas tran final_fall find v(out3) at=25.5e-6
-let error_rise = abs(v(out3) - final_rise)
-let error_fall = abs(v(out3) - final_fall)
-meas tran settle_rise when error_rise=390e-6 fall=last from=1e-6 to=12.9e-6
-meas tran settle_fall when error_fall=390e-6 fall=last from=13e-6 to=25.9e-6
-meas tran ibuf avg i(vbuf) from=10e-6 to=12.5e-6
-meas tran ibias avg i(vbias) from=10e-6 to=12.5e-6
-let t_rise_us = (settle_rise - 1e-6) * 1e6
-let t_fall_us = (settle_fall - 13e-6) * 1e6
-let idd_ua = -ibuf * 1e6
-let ibias_ua = -ibias * 1e6
+* level 0.8 V, hold: track input at the level, then BIN at the track output
+alter vlev dc = 0.8
+op
+let out_track = v(out1)
+alter vxch dc = $&vsupply
+alter vlev dc = $&out_track
+op
+let res_800m_uv = 1e6 * (v(out1) - 0.8)
+foreach load 4e-12 10e-12 14e-12
+  alter cload1 = $load
+  ac dec 20 1e-3 1e9
+  let loop_db = db(-v(out1) / v(fb1))
+  let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  meas ac ugf when loop_db=0
+  meas ac phase_ugf find loop_deg at=ugf
+  meas ac phase_low find loop_deg at=1e-3
+  let pm = 180 + phase_ugf - phase_low
+  if pm_800m_hold < 0
+    let pm_800m_hold = pm
+  end
+  if pm < pm_800m_hold
+    let pm_800m_hold = pm
+  end
+end
+let stage_db = db(v(xloop.stage1) / v(fb1))
+meas ac a1_low find stage_db at=1e-3
+if a1_low < a1_800m_db
+  let a1_800m_db = a1_low
+end
 
 * worst cases
-let pm_deg = pm_12m_10p
-if pm_12m_14p < pm_deg
-  let pm_deg = pm_12m_14p
+let pm_deg = pm_12m_track
+if pm_12m_hold < pm_deg
+  let pm_deg = pm_12m_hold
 end
-if pm_400m_10p < pm_deg
-  let pm_deg = pm_400m_10p
+if pm_400m_track < pm_deg
+  let pm_deg = pm_400m_track
 end
-if pm_400m_14p < pm_deg
-  let pm_deg = pm_400m_14p
+if pm_400m_hold < pm_deg
+  let pm_deg = pm_400m_hold
 end
-if pm_800m_10p < pm_deg
-  let pm_deg = pm_800m_10p
+if pm_800m_track < pm_deg
+  let pm_deg = pm_800m_track
 end
-if pm_800m_14p < pm_deg
-  let pm_deg = pm_800m_14p
+if pm_800m_hold < pm_deg
+  let pm_deg = pm_800m_hold
 end
 let a1_min_db = a1_12m_db
 if a1_400m_db < a1_min_db
@@ -235,6 +416,14 @@ if err_800m_uv < err_low
 end
 let err_span_uv = err_high - err_low
 let err_bow_uv = abs(err_400m_uv - (err_12m_uv + err_800m_uv) / 2)
+let offset_track_mv = err_400m_uv / 1e3
+let offset_residual_uv = abs(res_12m_uv)
+if abs(res_400m_uv) > offset_residual_uv
+  let offset_residual_uv = abs(res_400m_uv)
+end
+if abs(res_800m_uv) > offset_residual_uv
+  let offset_residual_uv = abs(res_800m_uv)
+end
 let t_settle_us = t_rise_us
 if t_fall_us > t_settle_us
   let t_settle_us = t_fall_us
@@ -242,14 +431,14 @@ end
 
 * figures
 echo "pm_deg = $&pm_deg"
-echo "pm_12m_10p = $&pm_12m_10p"
-echo "pm_12m_14p = $&pm_12m_14p"
-echo "pm_400m_10p = $&pm_400m_10p"
-echo "pm_400m_14p = $&pm_400m_14p"
-echo "pm_800m_10p = $&pm_800m_10p"
-echo "pm_800m_14p = $&pm_800m_14p"
-echo "ugf_mhz = $&ugf_400m_14p"
-echo "ugf_12m_mhz = $&ugf_12m_14p"
+echo "pm_12m_track = $&pm_12m_track"
+echo "pm_12m_hold = $&pm_12m_hold"
+echo "pm_400m_track = $&pm_400m_track"
+echo "pm_400m_hold = $&pm_400m_hold"
+echo "pm_800m_track = $&pm_800m_track"
+echo "pm_800m_hold = $&pm_800m_hold"
+echo "ugf_mhz = $&ugf_mhz"
+echo "ugf_12m_mhz = $&ugf_12m_mhz"
 echo "dc_gain_db = $&dc_gain_db"
 echo "a1_12m_db = $&a1_12m_db"
 echo "a1_min_db = $&a1_min_db"
@@ -258,11 +447,20 @@ echo "err_400m_uv = $&err_400m_uv"
 echo "err_800m_uv = $&err_800m_uv"
 echo "err_span_uv = $&err_span_uv"
 echo "err_bow_uv = $&err_bow_uv"
+echo "offset_track_mv = $&offset_track_mv"
+echo "out_floor_mv = $&out_floor_mv"
+echo "res_12m_uv = $&res_12m_uv"
+echo "res_400m_uv = $&res_400m_uv"
+echo "res_800m_uv = $&res_800m_uv"
+echo "offset_residual_uv = $&offset_residual_uv"
 echo "cin_max_ff = $&cin_max_ff"
 echo "tail_800m_mv = $&tail_800m_mv"
 echo "t_rise_us = $&t_rise_us"
 echo "t_fall_us = $&t_fall_us"
 echo "t_settle_us = $&t_settle_us"
+echo "t_exch_us = $&t_exch_us"
+echo "inj_12m_uv = $&inj_12m_uv"
+echo "inj_800m_uv = $&inj_800m_uv"
 echo "idd_ua = $&idd_ua"
 echo "ibias_ua = $&ibias_ua"
 .endc

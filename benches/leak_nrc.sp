@@ -22,9 +22,11 @@ rclk  low_s clk  1k
 rtrk  low_s trk  1k
 vhigh high_s 0 {vdd}
 rhld  high_s hld 1k
+roen  high_s oen 1k
 
-* Held output at mid-scale while NRC moves through a conversion
-vout  out 0 0.4
+* Buffer output held at mid-scale while NRC moves through a conversion
+vbout bout 0 0.4
+cout  out  0 10p
 
 * ------------------------------------------------------------------------------
 * Devices on NRC
@@ -34,7 +36,7 @@ xd   vdda 0 vref xdrv nrc drvh drvl preg prer pd redac_driver
 vx   xdrv xnet 0
 xnet xnet nrc 0 redac_rcnet
 xcmp vdda 0 nrc csmp clk q pd redac_comp
-xsh  vdda 0 nrc bin out trk hld pd redac_sh
+xsh  vdda 0 nrc bin bout out trk hld oen pd redac_sh
 
 * Lower gmin, because the default conductance across every junction adds
 * picoamperes at each level, the size of the figure itself

@@ -14,12 +14,12 @@ aseqin  [sel2 sel1 sel0 cmpq] [dsel2 dsel1 dsel0 dcmpq] seq_in
 
 * Sequencer
 aseq [dsel2 dsel1 dsel0 dcmpq]
-+    [dwake ddone dmark dready dpda dcmpclk dcsmp dhld dtrk dprer dpreg ddrvl ddrvh] seq
++    [dwake ddone dmark dready dxch doen dpda dcmpclk dcsmp dhld dtrk dprer dpreg ddrvl ddrvh] seq
 .model seq d_cosim simulation="$ROOT/build/cosim/redac_cosim.so" delay=1e-6
 
 * Controls with real edges through 1 kOhm
-aseqout [dwake ddone dmark dready dpda dcmpclk dcsmp dhld dtrk dprer dpreg ddrvl ddrvh]
-+       [wake done mark ready spda scmpclk scsmp shld strk sprer spreg sdrvl sdrvh] seq_out
+aseqout [dwake ddone dmark dready dxch doen dpda dcmpclk dcsmp dhld dtrk dprer dpreg ddrvl ddrvh]
++       [wake done mark ready sxch soen spda scmpclk scsmp shld strk sprer spreg sdrvl sdrvh] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.2e-9 t_fall=0.2e-9)
 rdrvh   sdrvh   drvh   1k
 rdrvl   sdrvl   drvl   1k
@@ -30,6 +30,8 @@ rhld    shld    hld    1k
 rcsmp   scsmp   csmp   1k
 rcmpclk scmpclk cmpclk 1k
 rpda    spda    pda    1k
+roen    soen    oen    1k
+rxch    sxch    xch    1k
 cmark   mark    0      10f
 cdone   done    0      10f
 cwake   wake    0      10f

@@ -17,7 +17,7 @@ rpd    pdsrc   pd      1k
 * ------------------------------------------------------------------------------
 xbias  vbias   0       ibp_bias pd redac_bias
 vibp   ibp_buf ibp_bias 0
-xbuf   vbuf    0       bin out out ibp_buf pd redac_buffer
+xbuf   vbuf    0       bin out out ibp_buf pd 0 redac_buffer
 vin    bin     0       0.4
 cload  out     0       14p
 

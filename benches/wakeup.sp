@@ -8,10 +8,14 @@ rref  vrefs vref 50
 
 * Macro and load
 .include $ROOT/spice/redac_top.sp
-xtop vdda 0 vref out drvh drvl preg prer trk hld csmp cmpclk pda cmpq redac_top
+xtop vdda 0 vref out drvh drvl preg prer trk hld csmp cmpclk pda oen xch cmpq redac_top
 cload out 0 10p
 
 .include $ROOT/benches/seq_io.inc
+
+* gmin at 1e-15 S, because the default 1 pS across every junction drains the
+* hold capacitor by several LSB per frame
+.options gmin=1e-15
 
 .tran 1e-6 5e-3 0 0.5e-6
 .control

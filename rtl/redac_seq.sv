@@ -10,6 +10,7 @@ module redac_seq #(
   parameter int TRACK_CLOCKS   = 500,
   parameter int GAP_CLOCKS     = 2,
   parameter int SHARE_CLOCKS   = 400,
+  parameter int SETTLE_CLOCKS  = 300,
   parameter int COMPARE_CLOCKS = 400,
   parameter int DELAY_RESET    = 8,
   parameter int M_BASE         = 2048
@@ -35,6 +36,8 @@ module redac_seq #(
   output logic        CSMP,
   output logic        CMPCLK,
   output logic        PDA,
+  output logic        OEN,
+  output logic        XCH,
   input  logic        CMPQ
 );
 
@@ -219,6 +222,7 @@ module redac_seq #(
     S_WAKE,
     S_FRAME_PRESET,
     S_FRAME_BITS,
+    S_FRAME_ISOLATE,
     S_FRAME_GAP1,
     S_FRAME_TRACK,
     S_FRAME_GAP2,
@@ -350,6 +354,15 @@ module redac_seq #(
 
           S_FRAME_BITS: begin
             if (prog_done) begin
+              state <= S_FRAME_ISOLATE;
+              count <= '0;
+            end
+          end
+
+          // OUT is isolated before the hold switch opens
+          S_FRAME_ISOLATE: begin
+            count <= count + 11'd1;
+            if (count == 11'(GAP_CLOCKS - 1)) begin
               state <= S_FRAME_GAP1;
               count <= '0;
             end
@@ -376,11 +389,15 @@ module redac_seq #(
             if (count == 11'(GAP_CLOCKS - 1)) begin
               state <= S_FRAME_HOLD;
               count <= '0;
-              ready <= 1'b1;
             end
           end
 
+          // OUT is reconnected once the hold output has settled
           S_FRAME_HOLD: begin
+            if (count != 11'(SETTLE_CLOCKS))
+              count <= count + 11'd1;
+            if (count == 11'(SETTLE_CLOCKS - 1))
+              ready <= 1'b1;
             if (frame_count == 15'(FRAME_CLOCKS - 1)) begin
               if (cal_pending || CAL) begin
                 cal_pending <= 1'b0;
@@ -535,7 +552,8 @@ module redac_seq #(
           default: state <= S_DOWN;
         endcase
 
-        if (state == S_FRAME_PRESET || state == S_FRAME_BITS || state == S_FRAME_GAP1 ||
+        if (state == S_FRAME_PRESET || state == S_FRAME_BITS || state == S_FRAME_ISOLATE ||
+            state == S_FRAME_GAP1 ||
             state == S_FRAME_TRACK || state == S_FRAME_GAP2 || state == S_FRAME_HOLD)
           frame_count <= (frame_count == 15'(FRAME_CLOCKS - 1)) ? '0 : frame_count + 15'd1;
       end
@@ -610,6 +628,8 @@ module redac_seq #(
       CSMP   <= 1'b0;
       CMPCLK <= 1'b0;
       READY  <= 1'b0;
+      OEN    <= 1'b0;
+      XCH    <= 1'b0;
     end else if (PD) begin
       PDA    <= 1'b1;
       PREG   <= 1'b1;
@@ -619,6 +639,8 @@ module redac_seq #(
       CSMP   <= 1'b0;
       CMPCLK <= 1'b0;
       READY  <= 1'b0;
+      OEN    <= 1'b0;
+      XCH    <= 1'b0;
     end else begin
       PDA    <= 1'b0;
       PREG   <= next_preg;
@@ -628,10 +650,12 @@ module redac_seq #(
       CSMP   <= next_csmp;
       CMPCLK <= next_cmpclk;
       READY  <= ready;
+      OEN    <= next_oen;
+      XCH    <= next_xch;
     end
 
   // Control levels for the next clock, from the state after this edge
-  logic next_preg, next_prer, next_trk, next_hld, next_csmp, next_cmpclk;
+  logic next_preg, next_prer, next_trk, next_hld, next_csmp, next_cmpclk, next_oen, next_xch;
 
   always_comb begin
     next_preg   = 1'b0;
@@ -640,18 +664,36 @@ module redac_seq #(
     next_hld    = 1'b1;
     next_csmp   = 1'b0;
     next_cmpclk = 1'b0;
+    next_oen    = 1'b1;
+    next_xch    = 1'b1;
     case (state)
+      // The buffer tracks the grounded network while the bias starts, so Ch
+      // leaves the wake-up at VSSA; the last two clocks open both switches
       S_DOWN, S_WAKE: begin
         next_preg = 1'b1;
-        next_hld  = (state == S_WAKE) && (count >= 11'(GAP_CLOCKS));
+        next_oen  = 1'b0;
+        next_hld  = 1'b0;
+        next_trk  = (state == S_DOWN) || (count < 11'(WAKE_CLOCKS - GAP_CLOCKS - 1));
+        next_xch  = ~next_trk;
       end
       S_FRAME_PRESET:   next_preg = ~prog_start;
-      S_FRAME_GAP1:     next_hld  = 1'b0;
+      S_FRAME_ISOLATE:  next_oen  = 1'b0;
+      S_FRAME_GAP1: begin
+        next_hld = 1'b0;
+        next_oen = 1'b0;
+        next_xch = 1'b0;
+      end
       S_FRAME_TRACK: begin
         next_hld = 1'b0;
         next_trk = 1'b1;
+        next_oen = 1'b0;
+        next_xch = 1'b0;
       end
-      S_FRAME_GAP2:     next_hld  = 1'b0;
+      S_FRAME_GAP2: begin
+        next_hld = 1'b0;
+        next_oen = 1'b0;
+      end
+      S_FRAME_HOLD:     next_oen  = (count >= 11'(SETTLE_CLOCKS - 1));
       S_HELD_CLEAR: begin
         next_preg = 1'b1;
         next_csmp = 1'b1;

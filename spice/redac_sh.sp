@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
-* redac_sh.sp  Sampling T-switch, hold capacitor and well control
+* redac_sh.sp  Sampling T-switch, hold capacitor and output switch
 * ------------------------------------------------------------------------------
-.subckt redac_sh VDDA VSSA NRC BIN OUT TRK HLD PD
+.subckt redac_sh VDDA VSSA NRC BIN BOUT OUT TRK HLD OEN PD
 
 * ------------------------------------------------------------------------------
 * Control input buffers
@@ -17,6 +17,8 @@ xhin   hldi  hldb  VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.121
 xhip   hldi  hldb  VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xiqn   pdi   pdb   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xiqp   pdi   pdb   VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xion   oenb  OEN   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pin load near 2 fF
+xiop   oenb  OEN   VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Track enable, ten = TRK or PD
 xten1n ten   trkb  tn1   VSSA sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair of the NAND
@@ -30,11 +32,11 @@ xtenip tenb  ten   VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.121
 * Well timing
 * ------------------------------------------------------------------------------
 * The wells of the BIN and Ch switches go to the rails when HLD falls, before the
-* track switches close, and stay there for about 1.2 us, until OUT has slewed to the
-* new code. A well left on the old OUT forward-biases the switch junctions, first
+* track switches close, and stay there for about 1.2 us, until BOUT has slewed to the
+* new code. A well left on the old BOUT forward-biases the switch junctions, first
 * when the opening hold switch kicks BIN down and then during the slew, and pours
 * charge into the floating network.
-* The delay runs from HLD low, so the wells are back on OUT before TRK falls and do
+* The delay runs from HLD low, so the wells are back on BOUT before TRK falls and do
 * not step again when Ch is sampled.
 xrm1   dly   hldi  rm1   VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three in series, a weak pull-up for the slow ramp
 xrm2   rm1   hldi  rm2   VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three in series
@@ -87,17 +89,25 @@ xs3ap  s3p1  hldb  VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365
 xs3bp  s3p2  tb    s3p1  VDDA sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ series three
 xs3cp  s3    pdi   s3p2  VDDA sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ series three
 
+* Output switch, closed on OEN or PD, so that power-down clears OUT through it
+xoe1n  oe    oenb  oe1   VSSA sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, oe = nand(oenb, pdb)
+xoe2n  oe1   pdb   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
+xoe1p  oe    oenb  VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xoe2p  oe    pdb   VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xoein  oeb   oe    VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xoeip  oeb   oe    VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balances the edges
+
 * ------------------------------------------------------------------------------
 * Well switches
 * ------------------------------------------------------------------------------
 * pwo: isolated p-well of the BIN and Ch switches, over deep n-well on VDDA
 xpwr   pwo   wr    VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, well capacitance only
-xpwon  pwo   wrb   OUT   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries junction leakage only
-xpwop  pwo   wr    OUT   VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, upper half of the range
+xpwon  pwo   wrb   BOUT  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries junction leakage only
+xpwop  pwo   wr    BOUT  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, upper half of the range
 
 * Well junctions
 * The well capacitance is a plain estimate: the kit's pw2dn diode on a moving well stalls
-* the ngspice time step, and its leakage flows into OUT, not into BIN or Ch.
+* the ngspice time step, and its leakage flows into BOUT, not into BIN or Ch.
 cjpw   pwo   VDDA 15f
 xddn   VSSA  VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=50 perim=28 $ deep n-well under pwo, 5 x 10 um
 
@@ -107,15 +117,26 @@ xddn   VSSA  VDDA sky130_fd_pr__model__parasitic__diode_ps2dn area=50 perim=28 $
 * T-switch, NRC half in the plain wells
 xsan   NRC   tc    mt    VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charge sharing with NRC
 xsap   NRC   tcb   mt    VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, passes the top of the range
-xtie   mt    tie   OUT   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds mt at OUT against leakage
+xtie   mt    tie   BOUT  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds mt at BOUT against leakage
 
-* BIN and Ch switches, one NMOS row in pwo: mt, BIN, Ch, OUT
+* BIN and Ch switches, one NMOS row in pwo: mt, BIN, Ch, BOUT
 * NMOS only, and BIN and Ch each a single diffusion shared by two gates, so that
-* two junctions leak into the hold node. With the well on OUT there is no body
+* two junctions leak into the hold node. With the well on BOUT there is no body
 * effect at 0.8 V; in the first 1.2 us of a rising track the row is slower.
 xsbn   mt    tc    BIN   pwo  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charge sharing with NRC, carries the BIN diffusion
 xs3    BIN   s3    ch    pwo  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0      as=0      pd=0    ps=0    $ minimum, both diffusions shared with xsbn and xs2n
-xs2n   ch    tb    OUT   pwo  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least injection onto Ch, carries the Ch diffusion
+xs2n   ch    tb    BOUT  pwo  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least injection onto Ch, carries the Ch diffusion
+
+* Output switch, transmission gate from BOUT and series resistor to OUT. Plain
+* wells: a well on BOUT would forward-bias the OUT-side junctions while BOUT slews
+* in track. The nfet and pfet junctions on ox leak in opposite directions.
+xon    BOUT  oe    ox    VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least charge onto OUT
+xop    BOUT  oeb   ox    VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ lvt, 1 um: 130 kOhm at 0.7 V at ss_cold; 2 um doubles the pedestal at ff_hot
+
+* The resistor holds the charging current of the 10 pF below the 20 uA source of
+* the buffer after a full-scale step. With the switch alone the buffer slews and
+* overshoots by about 90 mV when OEN rises.
+xro    ox    OUT   VSSA sky130_fd_pr__res_high_po w=0.69 l=108 $ 50 kOhm, 0.6 us with 10 pF at tt
 
 * Hold capacitor
 * 4 pF: with 2 mV of buffer offset the hold node leaks about 1 pA at ff_hot, under
@@ -123,8 +144,8 @@ xs2n   ch    tb    OUT   pwo  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.121
 xch1   ch    VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF unit as in the network array
 xch2   ch    VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF unit as in the network array
 
-* Power-down discharge of OUT; mt, BIN, Ch and NRC follow through the closed switches
-xdis   OUT   pdi   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ clears OUT, and NRC through the switches, within a few us
+* Power-down discharge of BOUT; OUT, mt, BIN, Ch and NRC follow through the closed switches
+xdis   BOUT  pdi   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ clears BOUT and OUT, and NRC through the switches, within a few us
 
 * ------------------------------------------------------------------------------
 * Wiring estimate
@@ -140,4 +161,9 @@ cwtb   tb    VSSA 1f
 cwtbb  tbb   VSSA 1f
 cwwr   wr    VSSA 2f
 cwwrb  wrb   VSSA 2f
+cwoe   oe    VSSA 1f
+cwoeb  oeb   VSSA 1f
+cwbout BOUT  VSSA 2f
+cwox   ox    VSSA 1f
+cwout  OUT   VSSA 2f
 .ends redac_sh

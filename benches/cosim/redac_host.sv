@@ -3,13 +3,13 @@
 // -----------------------------------------------------------------------------
 // One input vector and one output vector, because vlnggen reorders ports.
 //   din  = {SEL[2:0], CMPQ}
-//   dout = {WAKE, DONE, MARK, READY, PDA, CMPCLK, CSMP, HLD, TRK, PRER, PREG, DRVL, DRVH}
+//   dout = {WAKE, DONE, MARK, READY, XCH, OEN, PDA, CMPCLK, CSMP, HLD, TRK, PRER, PREG, DRVL, DRVH}
 
 `timescale 1ns/1ps
 
 module redac_host (
   input  logic [3:0]  din,
-  output logic [12:0] dout
+  output logic [14:0] dout
 );
 
   localparam int FRAME_CLOCKS = 25000;
@@ -35,7 +35,7 @@ module redac_host (
 
   logic [12:0] word_out;
   logic        word_valid, ready;
-  logic        drvh, drvl, preg, prer, trk, hld, csmp, cmpclk, pda;
+  logic        drvh, drvl, preg, prer, trk, hld, csmp, cmpclk, pda, oen, xch;
 
   // 100 MHz clock, inside the digital domain
   always #5 clk = ~clk;
@@ -62,6 +62,8 @@ module redac_host (
     .CSMP       (csmp),
     .CMPCLK     (cmpclk),
     .PDA        (pda),
+    .OEN        (oen),
+    .XCH        (xch),
     .CMPQ       (din[0])
   );
 
@@ -70,7 +72,7 @@ module redac_host (
   assign mark = (sequencer.state == sequencer.S_FRAME_HOLD) &&
                 (sequencer.frame_count >= 15'(FRAME_CLOCKS - MARK_CLOCKS));
 
-  assign dout = {~pd, done, mark, ready, pda, cmpclk, csmp, hld, trk, prer, preg, drvl, drvh};
+  assign dout = {~pd, done, mark, ready, xch, oen, pda, cmpclk, csmp, hld, trk, prer, preg, drvl, drvh};
 
   // Codes per frame for the conversion bench
   localparam int CONV_FRAMES = 12;

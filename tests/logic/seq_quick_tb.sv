@@ -16,7 +16,7 @@ module seq_quick_tb;
   logic [12:0] word_in = '0;
   logic [12:0] word_out;
   logic [4:0]  delay_in = '0;
-  logic        word_valid, ready, drvh, drvl, preg, prer, trk, hld, csmp, cmpclk, pda;
+  logic        word_valid, ready, drvh, drvl, preg, prer, trk, hld, csmp, cmpclk, pda, oen, xch;
   logic        cmpq = 1'b0;
 
   // Network: 25 us, 0.8 V reference, 32 pF network and 4 pF Ccal, comparator offset 10 mV
@@ -33,7 +33,8 @@ module seq_quick_tb;
     .CLK(clk), .RST_N(rst_n), .CODE(code), .PD(pd), .CAL(cal), .WORD_IN(word_in),
     .WORD_LOAD(word_load), .DELAY_IN(delay_in), .DELAY_LOAD(delay_load), .WORD_OUT(word_out),
     .WORD_VALID(word_valid), .READY(ready), .DRVH(drvh), .DRVL(drvl), .PREG(preg), .PRER(prer),
-    .TRK(trk), .HLD(hld), .CSMP(csmp), .CMPCLK(cmpclk), .PDA(pda), .CMPQ(cmpq));
+    .TRK(trk), .HLD(hld), .CSMP(csmp), .CMPCLK(cmpclk), .PDA(pda), .OEN(oen), .XCH(xch),
+    .CMPQ(cmpq));
 
   // Network, one half clock at a time
   always @(clk) begin
@@ -80,6 +81,22 @@ module seq_quick_tb;
     errors++;
   end
 
+  // OUT is isolated through track, and the inputs are exchanged only while BIN floats
+  realtime output_opened;
+  always @(negedge oen) output_opened = $realtime;
+  always @(negedge hld) if (!pd && $realtime - output_opened < 20.0) begin
+    $display("FAIL hold opened %0.1f ns after OUT was isolated", $realtime - output_opened);
+    errors++;
+  end
+  always @(clk) if (!pd && trk && oen) begin
+    $display("FAIL OUT connected during track at %0t", $time);
+    errors++;
+  end
+  always @(xch) if (!pd && (trk || hld)) begin
+    $display("FAIL XCH changed with TRK or HLD closed at %0t", $time);
+    errors++;
+  end
+
   // Network at the end of each conversion, read as the track opens
   real held;
   always @(negedge trk) held = v;
@@ -95,6 +112,8 @@ module seq_quick_tb;
 
   initial begin
     real ideal, gain;
+    if ($value$plusargs("tau=%f", tau_ns))
+      $display("network tau %0.1f ns", tau_ns);
     ideal = tau_ns * $ln(2.0) / 5.0;
     repeat (10) @(negedge clk);
     rst_n = 1'b1;
@@ -117,6 +136,31 @@ module seq_quick_tb;
     @(negedge clk);
     delay_load = 1'b0;
     expect_code(16, 16.0);
+
+    // A search requested in operation keeps OUT on the held code
+    @(negedge clk);
+    cal = 1'b1;
+    @(negedge clk);
+    cal = 1'b0;
+    wait (dut.searching);
+    repeat (2) @(negedge clk);
+    if (ready) begin
+      $display("FAIL READY stayed high during a requested search");
+      errors++;
+    end
+    while (dut.searching) begin
+      @(negedge clk);
+      if (!hld || !oen || trk) begin
+        $display("FAIL OUT not held during a requested search at %0t", $time);
+        errors++;
+        break;
+      end
+    end
+    @(posedge ready);
+    if (word_out < ideal - 1.0 || word_out > ideal + 1.0) begin
+      $display("FAIL word %0d after a requested search, ideal %f", word_out, ideal);
+      errors++;
+    end
 
     if (errors == 0) $display("PASS word %0d ideal %f", word_out, ideal);
     else             $display("FAIL %0d errors", errors);
