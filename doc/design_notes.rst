@@ -161,3 +161,51 @@ corner named, on the schematic.
    The bench host changed DELAY_LOAD on the same rising edge at which the
    sequencer sampled it, and the load was lost. The host now changes its
    inputs on falling edges.
+
+5.3 Hold capacitor drained by gmin
+   In the whole-circuit runs at ss_cold Ch fell by 2 uV/us in hold, where the
+   junctions leak almost nothing. The cause was the simulator's default gmin of
+   1 pS across every junction on the hold node. The whole-circuit decks set gmin
+   to 1e-15 S, as the block benches already did.
+
+5.4 Charge on Ch at a wake-up
+   At ss_cold Ch left the wake-up at 89 mV, because the buffer started up with
+   BIN on the floating hold capacitor. The sequencer now keeps TRK closed while
+   the bias starts, so the buffer tracks the grounded network and Ch is at
+   VSSA when the search or the first frame begins.
+
+6 Output path
+-------------
+
+6.1 Overshoot through the output switch
+   With 3 to 10 kOhm of switch resistance into 10 pF the buffer had to source
+   more than its 20 uA and overshot OUT by about 90 mV at a rising step. A
+   50 kOhm res_high_po in series limits the current, and the overshoot is under
+   2 uV at every corner.
+
+6.2 Output switch too weak at ss_cold
+   A minimum lvt PMOS has 178 kOhm at 0.7 to 0.8 V and the NMOS is cut off by
+   body effect, so OUT was 6 mV short 10 us after OEN rose. A 1 um PMOS settles
+   in 11.4 us.
+
+6.3 Incomplete offset cancellation
+   With the branch switches below the NMOS cascodes, 2 to 10 % of the offset
+   survived the exchange, because the cascode mismatch became current that was
+   never exchanged. The branch exchange moved above the NMOS cascodes.
+
+6.4 Top mirror near triode
+   The PMOS mirror had 0.15 V across it at tt and 0.10 V at ss_cold, so PMOS
+   cascode mismatch reached the offset. The cascode bias diode went from 1/8 to
+   0.42/19 um, which gives 0.28 to 0.69 V.
+
+6.5 Exchange before Ch was released
+   XCH rises on the clock edge on which TRK falls, and an undelayed exchange
+   sampled the wrong offset onto Ch. The rising edge of the exchange is
+   delayed by 5 to 10 ns inside the buffer.
+
+6.6 Charge sharing at BIN above its bound
+   The input exchange switches raise the effective capacitance at BIN to 4.2
+   to 4.5 fF in the buffer bench, and the sample-hold bench with the real
+   buffer reads 7.1 to 7.6 fF, against the 4 fF of the plan. The first
+   conversion after a full-scale step is off by up to 353 uV at ff_hot. This
+   stays listed in the pending list.

@@ -76,3 +76,44 @@ or plainly with none where no run covers it yet.
      - medium
      - BIN bounded at 4 fF; each code converted twice and the second read.
      - ``conv`` prints ``step_rise_lsb`` and ``step_fall_lsb`` (first against second conversion); ``wakeup``.
+
+2 Second review of the plan
+---------------------------
+
+A second reading of the plan found the five cases below. Each was checked in
+a short run, and those that held are entered with their fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run that covers it
+   * - S1
+     - Sampling leaves 1/9 of the old Ccal voltage, so a die with a true word of 3100 decides "too long" at M = 3072 in order B while order A finds 3100. The error pushes both orders the same way and does not cancel.
+     - high
+     - Fixed in the sequencer. Every held trial starts with CSMP closed while PREG presets the network to ground, so Ccal starts at VSSA. The remaining gain of 8/9 cancels between the orders with the second-order term.
+     - ``tests/logic/seq_quick_tb.sv`` searches an ideal network with Ccal charge sharing and a 10 mV offset at tau = 25 us and at tau = 22.36 us (true word 3100), and fails unless the word is within one half clock of the ideal one.
+   * - S2
+     - Wells tied to OUT forward-bias when the code steps from 1008 to 16 and TRK closes, and charge flows into the floating network (5.4 mV at ff_hot in the first cut of the hold switches).
+     - high
+     - Fixed. The switch wells of redac_sh go to the rails when HLD falls and return to the buffer output about 1.2 us later. The input-switch well of the buffer goes to VSSA for 1.1 to 1.9 us after the exchange ends.
+     - Project row ``sh_step`` (first conversion after steps both ways, ``sh`` bench); ``conv`` prints ``step_rise_lsb`` and ``step_fall_lsb``.
+   * - S3
+     - OUT drops by the buffer offset during every track at a constant code, and spiked by 24 mV in the whole-circuit run, while READY says that OUT is valid.
+     - high
+     - Fixed. The buffer drives BOUT, and a switch with a 50 kOhm series resistor connects BOUT to OUT only in settled hold (OEN). OUT keeps its value on the 10 pF load through track.
+     - Project row ``sh_out_glitch``; the ``wakeup`` row holds OUT within 0.5 LSB through every later track.
+   * - S4
+     - The buffer offset appears twice at OUT, and a negative offset asks for an output below VSSA at code 16.
+     - high
+     - Partly fixed. The buffer exchanges its pair and mirror between track and hold, which leaves 29 to 85 uV of residual offset in hold at tt over five samples. Code 16 still needs the track output to reach 12.5 mV plus the track offset, which fails for a track offset below about -11 mV (sigma about 13 mV). Still open and listed.
+     - ``buffer_ac`` prints ``offset_residual_uv`` and ``out_floor_mv``. No row judges INL near code 16 until the model exists.
+   * - S5
+     - The state of OUT during a search requested by CAL was undefined, and a sequencer that reused the cold search would drop OUT to 0 V.
+     - medium
+     - Fixed in the sequencer. A requested search starts at the end of a frame with HLD and OEN kept on, so OUT holds the last code. READY falls during the search and rises after the next track.
+     - ``tests/logic/seq_quick_tb.sv`` requests a search in operation and fails if READY stays high or HLD, OEN or TRK change during it.
