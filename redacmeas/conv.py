@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from redacmeas.waves import WaveError, LSB_VOLTS, load_wrdata, rising_edges, value_at, print_figures
+from redacmeas.waves import LSB_VOLTS, WaveError, command, load_wrdata, rising_edges, value_at
 
 # Codes of the frames, in order; the second of each pair is read
 FRAME_CODES = [16, 16, 1008, 1008, 511, 511, 512, 512, 511, 511, 512, 512]
@@ -66,15 +66,7 @@ def figures(path, threshold=0.5):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m redacmeas.conv FILE", file=sys.stderr)
-        return 2
-    try:
-        print_figures(figures(argv[0]))
-    except (WaveError, ValueError) as error:
-        print(f"conv: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command("conv", figures, argv)
 
 
 if __name__ == "__main__":

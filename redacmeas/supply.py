@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import sys
 
-from redacmeas.waves import WaveError, load_wrdata, rising_edges, average, print_figures
+from redacmeas.waves import WaveError, average, command, load_wrdata, rising_edges
 
 FIRST_MARK = 1
 FRAMES = 3
@@ -26,15 +26,7 @@ def figures(path, threshold=0.5):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m redacmeas.supply FILE", file=sys.stderr)
-        return 2
-    try:
-        print_figures(figures(argv[0]))
-    except (WaveError, ValueError) as error:
-        print(f"supply: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command("supply", figures, argv)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from redacmeas.waves import WaveError, LSB_VOLTS, load_wrdata, rising_edges, value_at, print_figures
+from redacmeas.waves import LSB_VOLTS, WaveError, command, load_wrdata, rising_edges, value_at
 
 BAND_LSB = 0.5
 
@@ -43,15 +43,7 @@ def figures(path, threshold=0.5):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m redacmeas.wakeup FILE", file=sys.stderr)
-        return 2
-    try:
-        print_figures(figures(argv[0]))
-    except (WaveError, ValueError) as error:
-        print(f"wakeup: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command("wakeup", figures, argv)
 
 
 if __name__ == "__main__":

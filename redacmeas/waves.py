@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # waves.py  Waveform files written by ngspice wrdata
 # ------------------------------------------------------------------------------
+import sys
+
 import numpy as np
 
 LSB_VOLTS = 0.8 / 1024
@@ -57,3 +59,16 @@ def average(time, value, start, stop):
 def print_figures(figures):
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
+
+
+def command(name, figures, argv):
+    """Print the figures of one wrdata file; non-zero exit on any failure."""
+    if len(argv) != 1:
+        print(f"usage: python3 -m redacmeas.{name} FILE", file=sys.stderr)
+        return 2
+    try:
+        print_figures(figures(argv[0]))
+    except (WaveError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -95,42 +95,37 @@ module redac_seq #(
     else                  return DRIVE_Z;
   endfunction
 
-  // Advance over boundaries at or before half-clock time `at`
-  logic [3:0]  seg_a, seg_b;
-  logic [16:0] next_a, next_b;
-  logic [9:0]  shift_a, shift_b;
+  // Position in a program: segment, next boundary and remaining code bits
+  typedef struct packed {
+    logic [3:0]  seg;
+    logic [16:0] next;
+    logic [9:0]  shift;
+  } position_t;
 
-  always_comb begin
-    seg_a   = prog_seg;
-    next_a  = prog_next;
-    shift_a = prog_shift;
+  // Advance over the boundaries at or before half-clock time `at`; a zero
+  // delay puts two boundaries on one half clock
+  function automatic position_t advance(input position_t from, input logic [16:0] at,
+                                        input logic [3:0] bits, input logic [12:0] m,
+                                        input logic [4:0] hold);
+    position_t to = from;
     for (int pass = 0; pass < 2; pass++) begin
-      if (seg_a <= prog_bits && prog_half >= next_a) begin
-        seg_a = seg_a + 4'd1;
-        if (seg_a < prog_bits) begin
-          shift_a = shift_a >> 1;
-          next_a  = next_a + {4'd0, prog_m};
-        end else if (seg_a == prog_bits) begin
-          next_a  = next_a + {11'd0, delay, 1'b0};
+      if (to.seg <= bits && at >= to.next) begin
+        to.seg = to.seg + 4'd1;
+        if (to.seg < bits) begin
+          to.shift = to.shift >> 1;
+          to.next  = to.next + {4'd0, m};
+        end else if (to.seg == bits) begin
+          to.next  = to.next + {11'd0, hold, 1'b0};
         end
       end
     end
+    return to;
+  endfunction
 
-    seg_b   = seg_a;
-    next_b  = next_a;
-    shift_b = shift_a;
-    for (int pass = 0; pass < 2; pass++) begin
-      if (seg_b <= prog_bits && prog_half + 17'd1 >= next_b) begin
-        seg_b = seg_b + 4'd1;
-        if (seg_b < prog_bits) begin
-          shift_b = shift_b >> 1;
-          next_b  = next_b + {4'd0, prog_m};
-        end else if (seg_b == prog_bits) begin
-          next_b  = next_b + {11'd0, delay, 1'b0};
-        end
-      end
-    end
-  end
+  position_t position_a, position_b;
+
+  assign position_a = advance('{prog_seg, prog_next, prog_shift}, prog_half, prog_bits, prog_m, delay);
+  assign position_b = advance(position_a, prog_half + 17'd1, prog_bits, prog_m, delay);
 
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
@@ -153,10 +148,10 @@ module redac_seq #(
       prog_done  <= 1'b0;
     end else if (prog_run) begin
       prog_half  <= prog_half + 17'd2;
-      prog_seg   <= seg_b;
-      prog_next  <= next_b;
-      prog_shift <= shift_b;
-      if (seg_b > prog_bits) begin
+      prog_seg   <= position_b.seg;
+      prog_next  <= position_b.next;
+      prog_shift <= position_b.shift;
+      if (position_b.seg > prog_bits) begin
         prog_run  <= 1'b0;
         prog_done <= 1'b1;
       end
@@ -171,8 +166,8 @@ module redac_seq #(
       drive_first  = prog_data[0] ? DRIVE_H : DRIVE_L;
       drive_second = prog_data[0] ? DRIVE_H : DRIVE_L;
     end else if (prog_run) begin
-      drive_first  = seg_drive(seg_a, prog_bits, shift_a[0]);
-      drive_second = seg_drive(seg_b, prog_bits, shift_b[0]);
+      drive_first  = seg_drive(position_a.seg, prog_bits, position_a.shift[0]);
+      drive_second = seg_drive(position_b.seg, prog_bits, position_b.shift[0]);
     end else begin
       drive_first  = drive_idle;
       drive_second = drive_idle;
@@ -618,44 +613,25 @@ module redac_seq #(
       drive_idle = DRIVE_Z;
   end
 
+  logic next_preg, next_prer, next_trk, next_hld, next_csmp, next_cmpclk, next_oen, next_xch;
+
+  // Power-down levels: network and hold path grounded, everything else open
+  localparam logic [9:0] CONTROLS_DOWN = 10'b1_1_0_1_0_0_0_0_0_0;
+
+  logic [9:0] controls;
+
   always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) begin
-      PDA    <= 1'b1;
-      PREG   <= 1'b1;
-      PRER   <= 1'b0;
-      TRK    <= 1'b1;
-      HLD    <= 1'b0;
-      CSMP   <= 1'b0;
-      CMPCLK <= 1'b0;
-      READY  <= 1'b0;
-      OEN    <= 1'b0;
-      XCH    <= 1'b0;
-    end else if (PD) begin
-      PDA    <= 1'b1;
-      PREG   <= 1'b1;
-      PRER   <= 1'b0;
-      TRK    <= 1'b1;
-      HLD    <= 1'b0;
-      CSMP   <= 1'b0;
-      CMPCLK <= 1'b0;
-      READY  <= 1'b0;
-      OEN    <= 1'b0;
-      XCH    <= 1'b0;
-    end else begin
-      PDA    <= 1'b0;
-      PREG   <= next_preg;
-      PRER   <= next_prer;
-      TRK    <= next_trk;
-      HLD    <= next_hld;
-      CSMP   <= next_csmp;
-      CMPCLK <= next_cmpclk;
-      READY  <= ready;
-      OEN    <= next_oen;
-      XCH    <= next_xch;
-    end
+    if (!RST_N)
+      controls <= CONTROLS_DOWN;
+    else if (PD)
+      controls <= CONTROLS_DOWN;
+    else
+      controls <= {1'b0, next_preg, next_prer, next_trk, next_hld, next_csmp, next_cmpclk,
+                   ready, next_oen, next_xch};
+
+  assign {PDA, PREG, PRER, TRK, HLD, CSMP, CMPCLK, READY, OEN, XCH} = controls;
 
   // Control levels for the next clock, from the state after this edge
-  logic next_preg, next_prer, next_trk, next_hld, next_csmp, next_cmpclk, next_oen, next_xch;
 
   always_comb begin
     next_preg   = 1'b0;

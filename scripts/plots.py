@@ -16,21 +16,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from redacmeas.waves import load_wrdata, rising_edges  # noqa: E402
 
 
-def plot_conv(run, target):
-    waves = load_wrdata(run / "spec/conv/tt/conv.dat", ["out", "mark", "done", "wake"])
-    time = waves["time"] * 1e3
-    marks = rising_edges(waves["time"], waves["mark"], 0.5) * 1e3
+def save_trace(time, out, xlabel, title, path, marks=()):
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
-    axis.plot(time, waves["out"] * 1e3, lw=0.8, color="tab:blue")
+    axis.plot(time, out * 1e3, lw=0.8, color="tab:blue")
     for mark in marks:
         axis.axvline(mark, color="0.8", lw=0.5, zorder=0)
-    axis.set_xlabel("time (ms)")
+    axis.set_xlabel(xlabel)
     axis.set_ylabel("OUT (mV)")
-    axis.set_title("Cold wake-up, period search and conversions, tt, schematic", fontsize=9)
+    axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(target / "conv_tt.png")
+    figure.savefig(path)
     plt.close(figure)
+
+
+def plot_conv(run, target):
+    waves = load_wrdata(run / "spec/conv/tt/conv.dat", ["out", "mark", "done", "wake"])
+    marks = rising_edges(waves["time"], waves["mark"], 0.5) * 1e3
+    save_trace(waves["time"] * 1e3, waves["out"], "time (ms)",
+               "Cold wake-up, period search and conversions, tt, schematic",
+               target / "conv_tt.png", marks)
 
 
 def plot_wakeup(run, target):
@@ -38,15 +43,8 @@ def plot_wakeup(run, target):
     wakes = rising_edges(waves["time"], waves["wake"], 0.5)
     time = (waves["time"] - wakes[-1]) * 1e6
     shown = time > -20
-    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
-    axis.plot(time[shown], waves["out"][shown] * 1e3, lw=0.8, color="tab:blue")
-    axis.set_xlabel("time after PD falls (us)")
-    axis.set_ylabel("OUT (mV)")
-    axis.set_title("Warm wake-up to code 1008, tt, schematic", fontsize=9)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target / "wakeup_tt.png")
-    plt.close(figure)
+    save_trace(time[shown], waves["out"][shown], "time after PD falls (us)",
+               "Warm wake-up to code 1008, tt, schematic", target / "wakeup_tt.png")
 
 
 def main(argv):
