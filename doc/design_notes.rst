@@ -206,6 +206,6 @@ corner named, on the schematic.
 6.6 Charge sharing at BIN above its bound
    The input exchange switches raise the effective capacitance at BIN to 4.2
    to 4.5 fF in the buffer bench, and the sample-hold bench with the real
-   buffer reads 7.1 to 7.6 fF, against the 4 fF of the plan. The first
+   buffer reads 7.1 to 7.6 fF, against the 4 fF bound of the architecture. The first
    conversion after a full-scale step is off by up to 353 uV at ff_hot. This
    stays listed in the pending list.

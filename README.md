@@ -30,7 +30,7 @@ The design follows "FPGA-Based Relaxation D/A Converters With Parasitics-Induced
 
 ## 2 Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/redac.toml` on commit be3766e (2026-12-20), and every one is from the schematic: every analog block is transistors with estimated wire loads, and the sequencer runs in d_cosim. No layout is drawn yet, so no figure is extracted, and the model figures do not exist yet. The run ended SIGNOFF OPEN: every built row is met, and the rows that are not built stand in `signoff/pending`.
+Every figure below comes from one sign-off run, `signoff run signoff/redac.toml` on commit be3766e (2026-12-20), and `.ci/run` in a fresh clone on commit 99f09ed gave the same values; every one is from the schematic: every analog block is transistors with estimated wire loads, and the sequencer runs in d_cosim. No layout is drawn yet, so no figure is extracted, and the model figures do not exist yet. The run ended SIGNOFF OPEN: every built row is met, and the rows that are not built stand in `signoff/pending`.
 
 The following table gives the rows of the specification and the worst case over the corners (tt; ss_cold at 1.62 V and -40 C; ff_hot at 1.98 V and 125 C).
 
@@ -63,7 +63,7 @@ The project's own rows, from the design reviews, are given in the following tabl
 | First conversion after a full-scale step | at most 390 uV | 353 uV | ff_hot |
 | OUT excursion through a track at a constant code | at most 195 uV | 35.2 uV | ff_hot |
 
-Known weaknesses, all listed in `signoff/pending`, are these. The buffer's track offset has a sigma of about 13 mV at tt. The input exchange cancels it in hold, but code 16 still needs the track output to reach 12.5 mV plus that offset, so mismatch sample 5 at tt put code 16 at 16.9 mV and its end-point INL at 2.95 LSB; no locked row judges this until the model exists, because function_corners has no mismatch samples. The effective capacitance at BIN is 7.1 to 7.6 fF in the sample-hold bench, above the 4 fF of the plan, which is why the first conversion after a full-scale step is off by up to 0.45 LSB. The comparator, buffer and sample-hold benches each have an operating point that ngspice reached only through its transient fallback, as signoff notes.
+Known weaknesses, all listed in `signoff/pending`, are these. The buffer's track offset has a sigma of about 13 mV at tt. The input exchange cancels it in hold, but code 16 still needs the track output to reach 12.5 mV plus that offset, so mismatch sample 5 at tt put code 16 at 16.9 mV and its end-point INL at 2.95 LSB; no locked row judges this until the model exists, because function_corners has no mismatch samples. The effective capacitance at BIN is 7.1 to 7.6 fF in the sample-hold bench, above the 4 fF bound of the architecture (Section 3), which is why the first conversion after a full-scale step is off by up to 0.45 LSB. The comparator, buffer and sample-hold benches each have an operating point that ngspice reached only through its transient fallback, as signoff notes.
 
 Plots made by `scripts/plots.py` from the same run are in `doc/img/` (cold wake-up and conversions, and the warm wake-up, both at tt on the schematic).
 
