@@ -7,25 +7,26 @@ The design follows "FPGA-Based Relaxation D/A Converters With Parasitics-Induced
 ## 1 Block diagram
 
 ```
-              VREF (0.8 V)
-                |
-   DRVH/DRVL  +-+-----------+   XDRV  +---------------+  NRC
-  ----------->| redac_driver|-------->|  redac_rcnet  |-----+------------------+
-   PREG/PRER  | 3-state,    |<--------| 16 x res_high_po|    |                  |
-  ----------->| presets     |   NRC   | 16 x MIM, 32 pF |    |                  |
-              +-------------+         +---------------+     |                  |
-                                                            v                  v
-   CSMP/CMPCLK                                        +-----------+      +-----------+
-  --------------------------------------------------->| redac_comp|      | redac_sh  |  TRK/HLD/OEN
-   CMPQ <---------------------------------------------| Ccal 4 pF,|      | T-switch, |<------------
-                                                      | StrongARM |      | Ch, OUT sw|
-                                                      +-----------+      +--+-----+--+
-                                                                      BIN  |     ^ BOUT
-   +------------+  IBP  +---------------------------------------------+    |     |
-   | redac_bias |------>| redac_buffer: folded cascode, Miller, XCH   |<---+     |
-   +------------+       +---------------------------------------------+----------+
-                                                                              OUT --> 10 pF
-   redac_seq (SystemVerilog, VDDD domain): frames, period search, power-down
+                 VREF (0.8 V)
+                   |
+  DRVH DRVL  +-----+--------+  XDRV  +------------------+  NRC
+  ---------->| redac_driver |------->|   redac_rcnet    |-----+---------------+
+  PREG PRER  | 3-state,     |        | 16 x res_high_po |     |               |
+  ---------->| presets      |<-------| 16 x MIM, 32 pF  |     |               |
+             +--------------+  NRC   +------------------+     |               |
+                                                              v               v
+  CSMP CMPCLK                                         +--------------+  +--------------+
+  --------------------------------------------------->| redac_comp   |  | redac_sh     |<-- TRK HLD OEN
+  CMPQ <----------------------------------------------| Ccal 4 pF,   |  | T-switch, Ch,|
+                                                      | StrongARM    |  | OUT switch   |--> OUT (10 pF)
+                                                      +--------------+  +--------------+
+                                                                         BIN |    ^ BOUT
+  +------------+  IBP   +-------------------------------------+              |    |
+  | redac_bias |------->| redac_buffer: folded cascode with   |<-------------+    |
+  +------------+        | input exchange (XCH), Miller stage  |-------------------+
+                        +-------------------------------------+
+
+  redac_seq (SystemVerilog): frames, period search, wake-up and power-down
 ```
 
 ## 2 Results
