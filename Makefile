@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/redac.toml
 COSIM   := build/cosim/redac_cosim.so
-RTL     := rtl/redac_seq.sv
+RTL     := rtl/redac_seq.sv rtl/redac_word.sv
 HOST    := benches/cosim/redac_host.sv
 
 .PHONY: all cosim typ test pytest logic-quick signoff corners core model inl-sweep clean
@@ -18,7 +18,7 @@ all: cosim
 $(COSIM): $(RTL) $(HOST)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --timing -Wno-fatal --top-module redac_host \
-	    ../../$(HOST) ../../$(RTL) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	    ../../$(HOST) $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $(COSIM)
 
@@ -42,9 +42,13 @@ logic-quick:
 	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module seq_quick_tb \
 	    --Mdir build/logic -o seq_quick_tb tests/logic/seq_quick_tb.sv $(RTL) > build/logic/build.log 2>&1 \
 	    || { tail -20 build/logic/build.log; exit 1; }
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module word_tb \
+	    --Mdir build/logic/word -o word_tb tests/logic/word_tb.sv rtl/redac_word.sv > build/logic/word.log 2>&1 \
+	    || { tail -20 build/logic/word.log; exit 1; }
 	build/logic/seq_quick_tb | tee build/logic/run.log
 	build/logic/seq_quick_tb +tau=22360 | tee -a build/logic/run.log
-	@test "$$(grep -c '^PASS' build/logic/run.log)" = 2
+	build/logic/word/word_tb | tee -a build/logic/run.log
+	@test "$$(grep -c '^PASS' build/logic/run.log)" = 3
 
 signoff: $(COSIM)
 	@for config in signoff/*.toml; do \
@@ -53,8 +57,16 @@ signoff: $(COSIM)
 	    signoff run $$config || exit 1; \
 	done
 
+# ---- Drawn core ---------------------------------------------------------------
+# The driver is drawn separately; until its script exists it stays a schematic.
+core:
+	layout/build.sh redac_rcnet
+	@if [ -f layout/redac_driver.tcl ]; then layout/build.sh redac_driver; \
+	else echo "make core: layout/redac_driver.tcl does not exist yet; redac_driver is not built and is simulated as its schematic"; fi
+	signoff run signoff/redac_core.toml
+
 # ---- Later work ---------------------------------------------------------------
-corners core model inl-sweep:
+corners model inl-sweep:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
 clean:

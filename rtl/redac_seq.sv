@@ -8,6 +8,7 @@ module redac_seq #(
   parameter int PRESET_CLOCKS  = 200,
   parameter int PRER_CLOCKS    = 1000,
   parameter int TRACK_CLOCKS   = 500,
+  parameter int MIN_HOLD       = 1000,
   parameter int GAP_CLOCKS     = 2,
   parameter int SHARE_CLOCKS   = 400,
   parameter int SETTLE_CLOCKS  = 300,
@@ -233,7 +234,7 @@ module redac_seq #(
     S_LIVE_BIT,
     S_COMPARE_GAP,
     S_COMPARE,
-    S_WORD_DIVIDE,
+    S_WORD_CORRECT,
     S_WORD_STORE
   } state_t;
 
@@ -242,6 +243,7 @@ module redac_seq #(
   logic [10:0] count;
   logic        ready;
   logic        cal_pending;
+  logic        frame_end;
 
   // Search registers
   logic        order_b;
@@ -255,12 +257,13 @@ module redac_seq #(
   logic        trial_high;
   logic        in_held;
 
-  // Correction divider
-  logic [35:0] div_rem;
-  logic [35:0] div_den;
-  logic [5:0]  div_step;
-  logic [15:0] div_quot;
+  // Word arithmetic
+  logic        word_start;
+  logic        word_done;
+  logic [12:0] word_corrected;
 
+  assign frame_end        = (state == S_FRAME_HOLD) && (frame_count == 15'(FRAME_CLOCKS - 1)) &&
+                            (count >= 11'(MIN_HOLD - 1));
   assign m_trial          = 13'(M_BASE) + {1'b0, search_m | (12'd1 << search_bit)};
   assign searching        = (state >= S_HELD_CLEAR) && (state <= S_WORD_STORE);
   assign word_for_program = (state == S_FRAME_PRESET) ? word : m_trial;
@@ -269,20 +272,15 @@ module redac_seq #(
   assign trial_high = in_held ? ~order_b : order_b;
 
   // Word from the two thresholds, less the second-order offset term
-  // word = (M_A + M_B + 1) / 2 - (M_A - M_B)^2 ln2 / (8 M), to the nearest half clock
-  logic [13:0] word_sum;
-  logic [12:0] word_diff;
-  logic [25:0] diff_square;
-  logic [19:0] sum_sixteenths;
-  logic [19:0] word_sixteenths;
-  logic        unused_bits;
-
-  assign word_sum        = {1'b0, word_a} + {1'b0, word_b} + 14'd1;
-  assign word_diff       = (word_a > word_b) ? word_a - word_b : word_b - word_a;
-  assign diff_square     = word_diff * word_diff;
-  assign sum_sixteenths  = {2'd0, word_sum, 4'd0} + 20'd16;
-  assign word_sixteenths = sum_sixteenths - {4'd0, div_quot};
-  assign unused_bits     = ^{word_sixteenths[19:18], word_sixteenths[4:0]};
+  redac_word word_arithmetic (
+    .CLK         (CLK),
+    .RST_N       (RST_N),
+    .START       (word_start),
+    .THRESHOLD_A (word_a),
+    .THRESHOLD_B (word_b),
+    .WORD        (word_corrected),
+    .DONE        (word_done)
+  );
 
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
@@ -300,11 +298,9 @@ module redac_seq #(
       word_a      <= '0;
       word_b      <= '0;
       in_held     <= 1'b0;
-      div_rem     <= '0;
-      div_den     <= '0;
-      div_step    <= '0;
-      div_quot    <= '0;
+      word_start  <= 1'b0;
     end else begin
+      word_start <= 1'b0;
       if (CAL)
         cal_pending <= 1'b1;
       if (DELAY_LOAD)
@@ -387,13 +383,15 @@ module redac_seq #(
             end
           end
 
-          // OUT is reconnected once the hold output has settled
+          // OUT is reconnected once the hold output has settled. A word too
+          // long for the frame stretches it, so that the hold keeps MIN_HOLD
+          // clocks and the update rate falls below one frame per 25,000 clocks.
           S_FRAME_HOLD: begin
-            if (count != 11'(SETTLE_CLOCKS))
+            if (count != 11'(MIN_HOLD))
               count <= count + 11'd1;
             if (count == 11'(SETTLE_CLOCKS - 1))
               ready <= 1'b1;
-            if (frame_count == 15'(FRAME_CLOCKS - 1)) begin
+            if (frame_end) begin
               if (cal_pending || CAL) begin
                 cal_pending <= 1'b0;
                 ready       <= 1'b0;
@@ -512,33 +510,19 @@ module redac_seq #(
               end else begin
                 word_b     <= 13'(M_BASE) + {1'b0, (order_b ? ~cmpq_sync : cmpq_sync) ?
                                               (search_m | 12'd1) : search_m};
-                state      <= S_WORD_DIVIDE;
-                div_step   <= '0;
+                state      <= S_WORD_CORRECT;
+                word_start <= 1'b1;
               end
             end
           end
 
-                  // Twice the correction in sixteenths of a half clock, by restoring
-          // division: ln2 is taken as 177/256 and M as (M_A + M_B + 1) / 2
-          S_WORD_DIVIDE: begin
-            if (div_step == 6'd0) begin
-              div_rem  <= 36'(diff_square) * 36'd177;
-              div_den  <= {17'd0, word_sum, 5'd0};
-              div_quot <= '0;
-              div_step <= 6'd1;
-            end else begin
-              if (div_rem >= (div_den << (16 - div_step))) begin
-                div_rem  <= div_rem - (div_den << (16 - div_step));
-                div_quot <= div_quot | (16'd1 << (16 - div_step));
-              end
-              div_step <= div_step + 6'd1;
-              if (div_step == 6'd16)
-                state <= S_WORD_STORE;
-            end
+          S_WORD_CORRECT: begin
+            if (word_done)
+              state <= S_WORD_STORE;
           end
 
           S_WORD_STORE: begin
-            word        <= word_sixteenths[17:5];
+            word        <= word_corrected;
             WORD_VALID  <= 1'b1;
             frame_count <= '0;
             state       <= S_FRAME_PRESET;
@@ -550,7 +534,10 @@ module redac_seq #(
         if (state == S_FRAME_PRESET || state == S_FRAME_BITS || state == S_FRAME_ISOLATE ||
             state == S_FRAME_GAP1 ||
             state == S_FRAME_TRACK || state == S_FRAME_GAP2 || state == S_FRAME_HOLD)
-          frame_count <= (frame_count == 15'(FRAME_CLOCKS - 1)) ? '0 : frame_count + 15'd1;
+          if (frame_count != 15'(FRAME_CLOCKS - 1))
+            frame_count <= frame_count + 15'd1;
+          else if (frame_end)
+            frame_count <= '0;
       end
 
       // Word written from outside, except during a search
@@ -594,7 +581,7 @@ module redac_seq #(
       code_latched <= '0;
     else if (state == S_FRAME_PRESET && frame_count == '0)
       code_latched <= CODE;
-    else if (state == S_FRAME_HOLD && frame_count == 15'(FRAME_CLOCKS - 1))
+    else if (frame_end)
       code_latched <= CODE;
 
   // ===========================================================================

@@ -110,8 +110,56 @@ module seq_quick_tb;
     end
   endtask
 
+  // Bit lengths, hold and frame period at a loaded word. A word too long for
+  // the 25,000-clock frame must stretch it and keep MIN_HOLD clocks of hold.
+  localparam int MIN_HOLD = 1000;
+
+  realtime high_rose, track_rose, track_opened;
+  int      short_bits, long_bits;
+  always @(posedge drvh) high_rose = $realtime;
+  always @(negedge drvh) if (!pd && !preg && !prer) begin
+    if ($realtime - high_rose == word_out * 5.0) long_bits++;
+    else                                         short_bits++;
+  end
+
+  task automatic check_frame(input logic [12:0] value, input logic stretched);
+    realtime period, hold, longest;
+    @(negedge clk);
+    word_in   = value;
+    word_load = 1'b1;
+    @(negedge clk);
+    word_load = 1'b0;
+    code = 10'h155;
+    repeat (2) @(posedge trk);
+    short_bits = 0;
+    long_bits  = 0;
+    track_rose = $realtime;
+    @(negedge trk);
+    track_opened = $realtime;
+    @(posedge preg);
+    hold = $realtime - track_opened;
+    @(posedge trk);
+    period = $realtime - track_rose;
+    if (short_bits != 0 || long_bits != 5) begin
+      $display("FAIL word %0d: %0d high bits of %0d clocks, %0d of another length",
+               value, long_bits, value / 2.0, short_bits);
+      errors++;
+    end
+    if (hold < MIN_HOLD * 10.0) begin
+      $display("FAIL word %0d: hold of %0.0f ns", value, hold);
+      errors++;
+    end
+    // Preset, bits, Tdel, gaps and track, then the least hold
+    longest = (200 + value * 5.0 + 8 + 506 + MIN_HOLD + 10) * 10.0;
+    if (stretched ? (period <= 250000.0 || period > longest) : period != 250000.0) begin
+      $display("FAIL word %0d: frame of %0.0f ns", value, period);
+      errors++;
+    end
+  endtask
+
   initial begin
     real ideal, gain;
+    int  searched;
     if ($value$plusargs("tau=%f", tau_ns))
       $display("network tau %0.1f ns", tau_ns);
     ideal = tau_ns * $ln(2.0) / 5.0;
@@ -157,12 +205,17 @@ module seq_quick_tb;
       end
     end
     @(posedge ready);
+    searched = word_out;
     if (word_out < ideal - 1.0 || word_out > ideal + 1.0) begin
       $display("FAIL word %0d after a requested search, ideal %f", word_out, ideal);
       errors++;
     end
 
-    if (errors == 0) $display("PASS word %0d ideal %f", word_out, ideal);
+    // Words at both ends of the search range
+    check_frame(13'd2048, 1'b0);
+    check_frame(13'd6143, 1'b1);
+
+    if (errors == 0) $display("PASS word %0d ideal %f", searched, ideal);
     else             $display("FAIL %0d errors", errors);
     $finish;
   end
