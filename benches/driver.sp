@@ -131,17 +131,24 @@ echo "t_rise_ns = $&t_rise_ns"
 echo "t_fall_ns = $&t_fall_ns"
 echo "t_skew_ns = $&t_skew_ns"
 
-* Preset to reference, 10 us from 0 V with XDRV held at VREF
-meas tran v_prer find v(nrc) at=82.0001u
-meas tran v_ref find v(vsrc) at=82.0001u
+* Preset to reference, 10 us from 0 V with XDRV held at VREF. The residue is
+* read 200 ns after PRER falls at 82 us, once the switch has opened, because that
+* is the start of the low bit of trial L. The pin must be low by then and NRC
+* quiet for the next 200 ns, or no figure is printed.
+meas tran v_settled find v(nrc) at=81.99u
+meas tran v_prer find v(nrc) at=82.2u
+meas tran v_later find v(nrc) at=82.4u
+meas tran v_ref find v(vsrc) at=82.2u
+meas tran v_prer_pin find v(prer) at=82.2u
+let prer_settled_uv = abs(v_settled - v_ref) * 1e6
+let prer_quiet_uv = abs(v_later - v_prer) * 1e6
 let prer_residue_uv = abs(v_prer - v_ref) * 1e6
-echo "prer_residue_uv = $&prer_residue_uv"
-
-* Step on NRC when PRER opens at 82 us, XDRV still at VREF
-meas tran v_rel find v(nrc) at=83u
-meas tran v_ref2 find v(vsrc) at=83u
-let prer_release_uv = abs(v_rel - v_ref2) * 1e6
-echo "prer_release_uv = $&prer_release_uv"
+echo "prer_settled_uv = $&prer_settled_uv"
+if v_prer_pin < 0.1 and prer_quiet_uv < 2
+  echo "prer_residue_uv = $&prer_residue_uv"
+else
+  echo "driver: PRER had not opened or NRC was still moving 200 ns after the release"
+end
 
 * Discharge residue after the 2 us preset to ground at 72 us
 meas tran v_preg find v(nrc) at=72u

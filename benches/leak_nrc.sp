@@ -24,7 +24,7 @@ vhigh high_s 0 {vdd}
 rhld  high_s hld 1k
 roen  high_s oen 1k
 
-* Buffer output held at mid-scale while NRC moves through a conversion
+* Buffer output, moved over the range below
 vbout bout 0 0.4
 cout  out  0 10p
 
@@ -48,31 +48,42 @@ let levels = vector(3)
 let levels[0] = 12.5e-3
 let levels[1] = 0.4
 let levels[2] = 0.787
-let total = vector(3)
-let via_xdrv = vector(3)
+let total = vector(9)
+let via_xdrv = vector(9)
+
+* Every pair of NRC and BOUT levels, because the T-switch of the sample-hold
+* leaks most with NRC and BOUT at opposite ends of the range
 let k = 0
 while k < 3
   let level = levels[k]
   alter vnrc dc = $&level
-  op
-  let total[k] = i(vnrc)
-  let via_xdrv[k] = i(vx)
+  let j = 0
+  while j < 3
+    let hold = levels[j]
+    alter vbout dc = $&hold
+    op
+    let total[3 * k + j] = i(vnrc)
+    let via_xdrv[3 * k + j] = i(vx)
+    let j = j + 1
+  end
   let k = k + 1
 end
 
-* Positive is current pushed into NRC
+* Positive is current pushed into NRC; rows are NRC, columns BOUT
 let leak_12m5_pa = total[0] * 1e12
-let leak_400m_pa = total[1] * 1e12
-let leak_787m_pa = total[2] * 1e12
+let leak_400m_pa = total[4] * 1e12
+let leak_787m_pa = total[8] * 1e12
+let leak_nrc12m5_bout787m_pa = total[2] * 1e12
+let leak_nrc787m_bout12m5_pa = total[6] * 1e12
 let xdrv_12m5_pa = via_xdrv[0] * 1e12
-let xdrv_400m_pa = via_xdrv[1] * 1e12
-let xdrv_787m_pa = via_xdrv[2] * 1e12
+let xdrv_787m_pa = via_xdrv[8] * 1e12
 let leak_nrc_pa = vecmax(abs(total)) * 1e12
 echo "leak_12m5_pa = $&leak_12m5_pa"
 echo "leak_400m_pa = $&leak_400m_pa"
 echo "leak_787m_pa = $&leak_787m_pa"
+echo "leak_nrc12m5_bout787m_pa = $&leak_nrc12m5_bout787m_pa"
+echo "leak_nrc787m_bout12m5_pa = $&leak_nrc787m_bout12m5_pa"
 echo "xdrv_12m5_pa = $&xdrv_12m5_pa"
-echo "xdrv_400m_pa = $&xdrv_400m_pa"
 echo "xdrv_787m_pa = $&xdrv_787m_pa"
 echo "leak_nrc_pa = $&leak_nrc_pa"
 .endc

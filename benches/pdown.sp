@@ -17,26 +17,36 @@ cload out 0 10p
 * hold capacitor by several LSB per frame
 .options gmin=1e-15
 
-.tran 1e-6 100e-6 0 0.5e-6
+.tran 1e-6 1e-3 0 0.5e-6
 .control
 set num_threads=1
 save i(vdda) i(vvref) v(done) v(pda) v(out)
+stop when v(done) > 0.5
 run
-meas tran pda_min min v(pda) from=20e-6 to=100e-6
+
+* Power-down entry after the conversions, and the 50 us that end 80 us later
 meas tran done_max max v(done)
-meas tran idda_avg avg i(vdda) from=50e-6 to=100e-6
-meas tran iref_avg avg i(vvref) from=50e-6 to=100e-6
-meas tran out_max max v(out) from=50e-6 to=100e-6
+meas tran t_down when v(pda)=0.9 rise=1 from=50e-6
+meas tran out_before find v(out) at=t_down
+let t_from = t_down + 30e-6
+let t_to = t_down + 80e-6
+meas tran idda_avg avg i(vdda) from=$&t_from to=$&t_to
+meas tran iref_avg avg i(vvref) from=$&t_from to=$&t_to
+meas tran out_max max v(out) from=$&t_from to=$&t_to
+meas tran pda_min min v(pda) from=$&t_down to=$&t_to
 let i_analog_ua = -(idda_avg + iref_avg) * 1e6
 let i_reference_ua = -iref_avg * 1e6
 let out_pd_mv = out_max * 1e3
-* Figures only when the sequencer really held the macro down
-if pda_min > 0.5 and done_max > 0.5
+let out_before_mv = out_before * 1e3
+
+* Figures only after real conversions and a power-down that held
+echo "out_before_mv = $&out_before_mv"
+if out_before > 0.7 and pda_min > 0.5 and done_max > 0.5
   echo "i_analog_ua = $&i_analog_ua"
   echo "i_reference_ua = $&i_reference_ua"
   echo "out_pd_mv = $&out_pd_mv"
 else
-  echo "pdown: the sequencer did not hold the macro in power-down"
+  echo "pdown: no power-down after converting code 1008"
 end
 .endc
 .end

@@ -17,15 +17,17 @@ def write_wrdata(path, time, columns):
     return path
 
 
-def conv_record(levels, search_level=0.0):
-    """Staircase output with one marker at the end of each frame."""
+def conv_record(levels, search_level=0.0, droop=0.0):
+    """Staircase output with one marker at the end of each frame, each level
+    falling at droop volts per second from the start of its frame."""
     start = 1.5e-3
     time = np.arange(0, start + len(levels) * FRAME + 20e-6, 0.5e-6)
     out = np.full_like(time, search_level)
     mark = np.zeros_like(time)
     for frame, level in enumerate(levels):
         begin = start + frame * FRAME
-        out[(time >= begin) & (time < begin + FRAME)] = level
+        inside = (time >= begin) & (time < begin + FRAME)
+        out[inside] = level - droop * (time[inside] - begin)
         end = begin + FRAME
         mark[(time >= end - MARK) & (time < end)] = 1.8
     out[time < 20e-6] = 0.0
@@ -117,6 +119,30 @@ def test_conv_nodelay_step(tmp_path):
     assert result["dnl_mid_abs_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_conv_reads_second_conversion_at_end_of_hold(tmp_path):
+    # The first conversion of each pair is 0.5 LSB high and every level droops
+    # 0.3 LSB over its frame, so reading the first of a pair, or reading earlier
+    # in the hold, moves every figure below by more than the tolerance.
+    droop = 0.3 * LSB_VOLTS / FRAME
+    levels = ideal_levels(error_511=0.2, error_512=-0.1)
+    levels = [level + (0.5 * LSB_VOLTS if frame % 2 == 0 else 0.0) for frame, level in enumerate(levels)]
+    time, columns = conv_record(levels, droop=droop)
+    result = conv.figures(write_wrdata(tmp_path / "conv.dat", time, columns))
+
+    def read(frame):
+        return levels[frame] - droop * (FRAME - MARK)
+
+    step = (read(3) - read(1)) / (1008 - 16)
+    tolerance = 0.01 * LSB_VOLTS
+    assert result["out_16_mv"] == pytest.approx(read(1) * 1e3, abs=tolerance * 1e3)
+    assert result["out_1008_mv"] == pytest.approx(read(3) * 1e3, abs=tolerance * 1e3)
+    assert result["out_511_mv"] == pytest.approx(read(5) * 1e3, abs=tolerance * 1e3)
+    assert result["out_512_mv"] == pytest.approx(read(7) * 1e3, abs=tolerance * 1e3)
+    assert result["dnl_mid_abs_lsb"] == pytest.approx(abs((read(7) - read(5)) / step - 1), abs=0.01)
+    assert result["step_rise_lsb"] == pytest.approx(0.5, abs=0.01)
+    assert result["step_fall_lsb"] == pytest.approx(0.5, abs=0.01)
+
+
 def test_conv_output_during_search(tmp_path):
     time, columns = conv_record(ideal_levels(), search_level=0.004)
     result = conv.figures(write_wrdata(tmp_path / "conv.dat", time, columns))
@@ -172,6 +198,14 @@ def test_wakeup_late_step_counts(tmp_path):
 def test_wakeup_rejects_single_wake(tmp_path):
     time, columns = wakeup_record(settle=200e-6)
     columns[3] = np.where(time > 10e-6, 1.8, 0.0)
+    with pytest.raises(WaveError):
+        wakeup.figures(write_wrdata(tmp_path / "w.dat", time, columns))
+
+
+def test_wakeup_rejects_output_not_discharged(tmp_path):
+    # A macro that never powered down keeps OUT at its final value
+    time, columns = wakeup_record(settle=200e-6)
+    columns[0][(time > 300e-6) & (time <= 400e-6)] = 0.7875
     with pytest.raises(WaveError):
         wakeup.figures(write_wrdata(tmp_path / "w.dat", time, columns))
 

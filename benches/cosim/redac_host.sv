@@ -138,8 +138,16 @@ module redac_host (
         done = 1'b1;
       end
 
+      // Power-down entered after two conversions of code 1008
       RUN_PDOWN: begin
-        clocks(5000);
+        code      = 10'd1008;
+        word_load = 1'b1;
+        clocks(1);
+        word_load = 1'b0;
+        pd        = 1'b0;
+        wait_frames(2);
+        pd = 1'b1;
+        clocks(8000);
         done = 1'b1;
       end
 
