@@ -8,7 +8,7 @@ COSIM   := build/cosim/redac_cosim.so
 RTL     := rtl/redac_seq.sv rtl/redac_word.sv
 HOST    := benches/cosim/redac_host.sv
 
-.PHONY: all cosim typ test pytest logic-quick signoff corners core model inl-sweep clean
+.PHONY: all cosim typ test pytest logic-quick layout signoff corners core model inl-sweep clean
 
 all: cosim
 
@@ -25,7 +25,7 @@ $(COSIM): $(RTL) $(HOST)
 cosim: $(COSIM)
 
 # ---- Typical conversion -------------------------------------------------------
-typ: $(COSIM)
+typ: $(COSIM) layout
 	signoff sim $(CONFIG) conv --corner tt --samples 0 --out build/signoff/typ | tee build/typ.log
 	@grep -E '^conv tt:' build/typ.log | sed 's/^conv tt: //' | tr ',' '\n' \
 	    | grep -E 'word_found|out_(16|511|512|1008)_mv' | sed 's/^ *//; s/=/ = /' | grep . \
@@ -50,23 +50,27 @@ logic-quick:
 	build/logic/word/word_tb | tee -a build/logic/run.log
 	@test "$$(grep -c '^PASS' build/logic/run.log)" = 3
 
-signoff: $(COSIM)
+signoff: $(COSIM) layout
 	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
+	    case $$config in *.limits.toml|signoff/scratch*) continue;; esac; \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
 # ---- Drawn core ---------------------------------------------------------------
-# The driver is drawn separately; until its script exists it stays a schematic.
-core:
+layout:
 	layout/build.sh redac_rcnet
-	@if [ -f layout/redac_driver.tcl ]; then layout/build.sh redac_driver; \
-	else echo "make core: layout/redac_driver.tcl does not exist yet; redac_driver is not built and is simulated as its schematic"; fi
+	layout/build.sh redac_driver
+
+core: layout
 	signoff run signoff/redac_core.toml
 
+# ---- Corners with mismatch ----------------------------------------------------
+corners: $(COSIM) layout
+	$(PYTHON) scripts/corners.py
+
 # ---- Later work ---------------------------------------------------------------
-corners model inl-sweep:
+model inl-sweep:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
 clean:

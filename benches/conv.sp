@@ -1,4 +1,7 @@
 * conv: cold wake-up, period search and conversions of four codes
+* ------------------------------------------------------------------------------
+* conv.sp  Cold wake-up, period search and four codes
+* ------------------------------------------------------------------------------
 .param sel2=0 sel1=0 sel0=1
 
 * Supplies and reference

@@ -1,4 +1,7 @@
 * driver: on-resistances, break-before-make, preset settling, tau, power-down current
+* ------------------------------------------------------------------------------
+* driver.sp  Driver and preset switch bench
+* ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
 * Supplies and reference

@@ -1,4 +1,7 @@
 * leak_nrc: leakage into NRC with every switch off
+* ------------------------------------------------------------------------------
+* leak_nrc.sp  Leakage into NRC with every switch off
+* ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and NRC level

@@ -1,4 +1,7 @@
 * pdown: analog supply and reference current in power-down
+* ------------------------------------------------------------------------------
+* pdown.sp  Analog current in power-down after conversions
+* ------------------------------------------------------------------------------
 .param sel2=0 sel1=1 sel0=1
 
 * Supplies and reference
@@ -24,16 +27,17 @@ save i(vdda) i(vvref) v(done) v(pda) v(out)
 stop when v(done) > 0.5
 run
 
-* Power-down entry after the conversions, and the 50 us that end 80 us later
+* Power-down entry after the conversions, and 50 us from 25 us after it
 meas tran done_max max v(done)
 meas tran t_down when v(pda)=0.9 rise=1 from=50e-6
 meas tran out_before find v(out) at=t_down
-let t_from = t_down + 30e-6
-let t_to = t_down + 80e-6
+let t_held = t_down + 1e-6
+let t_from = t_down + 25e-6
+let t_to = t_down + 75e-6
 meas tran idda_avg avg i(vdda) from=$&t_from to=$&t_to
 meas tran iref_avg avg i(vvref) from=$&t_from to=$&t_to
 meas tran out_max max v(out) from=$&t_from to=$&t_to
-meas tran pda_min min v(pda) from=$&t_down to=$&t_to
+meas tran pda_min min v(pda) from=$&t_held to=$&t_to
 let i_analog_ua = -(idda_avg + iref_avg) * 1e6
 let i_reference_ua = -iref_avg * 1e6
 let out_pd_mv = out_max * 1e3

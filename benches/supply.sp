@@ -1,4 +1,7 @@
 * supply: analog supply current in steady frames at 4 kS/s
+* ------------------------------------------------------------------------------
+* supply.sp  Analog supply current at 4 kS/s
+* ------------------------------------------------------------------------------
 .param sel2=1 sel1=0 sel0=0
 
 * Supplies and reference

@@ -1,4 +1,7 @@
 * wakeup: warm wake-up to code 1008 from a powered-down output
+* ------------------------------------------------------------------------------
+* wakeup.sp  Warm wake-up from a powered-down output
+* ------------------------------------------------------------------------------
 .param sel2=0 sel1=1 sel0=0
 
 * Supplies and reference
