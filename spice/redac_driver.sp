@@ -108,14 +108,6 @@ xs2_high  mid_high       gate_high      XDRV           VSSA      sky130_fd_pr__n
 xsn_high  off_high       gate_high      VSSA           VSSA      sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak pull-down raises the trip point, long L for leakage
 xsp_high  off_high       gate_high      VDDA           VDDA      sky130_fd_pr__pfet_g5v0d10v5 w=1.5  l=0.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  ; strong pull-up, fast rise once the switch is off
 
-* Wiring estimate
-cw_gate_high      gate_high      VSSA 2f
-cw_top_high       top_high       VSSA 2f
-cw_bot_high       bot_high       VSSA 2f
-cw_ctl_high       ctl_high       VSSA 1f
-cw_mid_high       mid_high       VSSA 1f
-cw_casc_high      casc_high      VSSA 1f
-
 * ------------------------------------------------------------------------------
 * Low side, the same circuit with its bottom plate on VSSA
 * ------------------------------------------------------------------------------
@@ -144,13 +136,6 @@ xs2_low   mid_low        gate_low       XDRV           VSSA      sky130_fd_pr__n
 * Gate sense, thin oxide because this gate stays below VDDA
 xsn_low   off_low        gate_low       VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, keeps the trip point near the switch threshold
 xsp_low   off_low        gate_low       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; hvt, off while the gate is held 8 % below VDDA
-
-* Wiring estimate
-cw_gate_low       gate_low       VSSA 2f
-cw_top_low        top_low        VSSA 2f
-cw_ctl_low        ctl_low        VSSA 1f
-cw_mid_low        mid_low        VSSA 1f
-cw_casc_low       casc_low       VSSA 1f
 
 * ------------------------------------------------------------------------------
 * Preset to reference, NMOS bootstrapped from NRC
@@ -187,14 +172,9 @@ xgd_ref   casc_ref       enb_ref_late   VSSA           VSSA      sky130_fd_pr__n
 xs1_ref   VREF           gate_ref       mid_ref        VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.18 ad=0.1218 as=0.0441 pd=1.42  ps=0.63  ; minimum, leakage; settles 32 pF in well under 10 us
 xs2_ref   mid_ref        gate_ref       NRC            VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.18 ad=0.0441 as=0.0609 pd=0.63  ps=0.71  ; same as the rail device; L 0.18 leaks a fifth of L 0.15 at ff_hot
 
-* Wiring estimate
-cw_gate_ref       gate_ref       VSSA 2f
-cw_top_ref        top_ref        VSSA 2f
-cw_bot_ref        bot_ref        VSSA 2f
-cw_ctl_ref        ctl_ref        VSSA 1f
-cw_mid_ref        mid_ref        VSSA 1f
-cw_casc_ref       casc_ref       VSSA 1f
-cw_mid_tn         mid_tn         VSSA 1f
+* Dummy on NRC. The charge that it takes from its gate as the late enable rises
+* cancels the channel and overlap charge that the opening switch draws from NRC
+xdm_ref   NRC            enb_ref_late   NRC            VSSA      sky130_fd_pr__nfet_01v8      w=1.4  l=0.18 ad=0.406  as=0.26   pd=3.38  ps=1.8   ; sized to cancel at ss_cold, leaves under 10 uV at tt
 
 * ------------------------------------------------------------------------------
 * Preset to ground
@@ -204,32 +184,4 @@ cw_mid_tn         mid_tn         VSSA 1f
 xpg1      NRC            preg_b         mid_preg       VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.18 ad=0.0609 as=0.0441 pd=0.71  ps=0.63  ; minimum, leakage; the 5 kOhm stack empties 32 pF in 2 us
 xpg2      mid_preg       preg_b         VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.18 ad=0.0441 as=0.1218 pd=0.63  ps=1.42  ; minimum, second of the stack cuts leakage
 
-* ------------------------------------------------------------------------------
-* Wiring estimate
-* ------------------------------------------------------------------------------
-
-cw_drvh_n         drvh_n         VSSA 1f
-cw_drvl_n         drvl_n         VSSA 1f
-cw_prer_n         prer_n         VSSA 1f
-cw_preg_n         preg_n         VSSA 1f
-cw_pd_n           pd_n           VSSA 1f
-cw_drvh_b         drvh_b         VSSA 1f
-cw_drvl_b         drvl_b         VSSA 1f
-cw_prer_b         prer_b         VSSA 1f
-cw_preg_b         preg_b         VSSA 1f
-cw_enb_high       enb_high       VSSA 1f
-cw_en_high        en_high        VSSA 1f
-cw_enb_low        enb_low        VSSA 1f
-cw_en_low         en_low         VSSA 1f
-cw_enb_ref        enb_ref        VSSA 1f
-cw_en_ref         en_ref         VSSA 1f
-cw_enb_ref_d      enb_ref_d      VSSA 1f
-cw_enb_ref_late   enb_ref_late   VSSA 1f
-cw_enb_high_d     enb_high_d     VSSA 1f
-cw_enb_high_hold  enb_high_hold  VSSA 1f
-cw_off_high       off_high       VSSA 1f
-cw_off_low        off_low        VSSA 1f
-cw_mid_preg       mid_preg       VSSA 1f
-cw_xdrv           XDRV           VSSA 3f
-cw_nrc            NRC            VSSA 3f
 .ends redac_driver
