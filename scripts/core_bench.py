@@ -50,8 +50,9 @@ def expression(time):
 
 
 def control(time):
-    """A time as a control-language expression of the vector tbit."""
-    return f"{time[0]:.12g} + {time[1]} * tbit"
+    """A time as a control-language expression of the variable tbit_value,
+    which outlives the plot of the run that set it."""
+    return f"{time[0]:.12g} + {time[1]} * $tbit_value"
 
 
 def levels(runs):
@@ -202,7 +203,8 @@ let tau0_first = 10e-6 / ln((y_first - v_first) / (y_first - v_second))
 let word = floor(tau0_first * ln(2) / {CLOCK / 2:.12g} + 0.5)
 let t_bit = word * {CLOCK / 2:.12g}
 echo "word_half_clocks = $&word"
-alterparam tbit = $&t_bit
+set tbit_value = "$&t_bit"
+alterparam tbit = $tbit_value
 reset
 
 tran 0.5n {first_bit + 0.5e-6:.12g} 0 0.5n
@@ -226,7 +228,6 @@ set tau1_ns = $&tau1_ns
 * ------------------------------------------------------------------------------
 * Conversions
 * ------------------------------------------------------------------------------
-let tbit = t_bit
 let t_stop = {control(stop)}
 tran 1n $&t_stop 0 20n
 
