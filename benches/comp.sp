@@ -180,8 +180,8 @@ destroy all
 * ------------------------------------------------------------------------------
 * Leakage into NRC and Ccal hold, trial 0.4 V, NRC at 0.787 V and 12.5 mV
 * ------------------------------------------------------------------------------
-set leakmax = 0
-set droopmax = 0
+set leakmax = -1
+set droopmax = -1
 alterparam tclk = 100e-6
 foreach vl 0.787 0.0125
   let dl = $vl - 0.4
