@@ -13,7 +13,7 @@ set track_margin  0.6
 set spine_pitch   0.7
 set group_gap     2.0
 set high_x        11.0  ;# left edges of the high-side and low-side columns
-set low_x         36.0
+set low_x         30.0
 set xdrv_x        31.5
 set cap_clearance 1.0   ;# plate metal3 to other metal3, capm.11
 
@@ -53,20 +53,16 @@ set rows {
     {
         {well VSSA}
         {mos xnnha nfet_01v8 1.26 0.15 enb_high drvh_b   nh_s1}
-        {mos xnnhb nfet_01v8 1.26 0.15 nh_s1    pd_n     nh_s2}
-        {mos xnnhc nfet_01v8 1.26 0.15 nh_s2    off_low  VSSA}
+        {mos xnnhb nfet_01v8 1.26 0.15 nh_s1    pd_n     VSSA}
         {mos xnnla nfet_01v8 1.26 0.15 enb_low  drvl_b   nl_s1}
-        {mos xnnlb nfet_01v8 1.26 0.15 nl_s1    pd_n     nl_s2}
-        {mos xnnlc nfet_01v8 1.26 0.15 nl_s2    off_high VSSA}
+        {mos xnnlb nfet_01v8 1.26 0.15 nl_s1    pd_n     VSSA}
         {mos xnnra nfet_01v8 0.84 0.15 enb_ref  prer_b   nr_s1}
         {mos xnnrb nfet_01v8 0.84 0.15 nr_s1    pd_n     VSSA}
         {well VDDA}
         {mos xpnha pfet_01v8_hvt 0.84 0.15 enb_high drvh_b   VDDA}
         {mos xpnhb pfet_01v8_hvt 0.84 0.15 enb_high pd_n     VDDA}
-        {mos xpnhc pfet_01v8_hvt 0.84 0.15 enb_high off_low  VDDA}
         {mos xpnla pfet_01v8_hvt 0.84 0.15 enb_low  drvl_b   VDDA}
         {mos xpnlb pfet_01v8_hvt 0.84 0.15 enb_low  pd_n     VDDA}
-        {mos xpnlc pfet_01v8_hvt 0.84 0.15 enb_low  off_high VDDA}
         {mos xpnra pfet_01v8_hvt 0.84 0.15 enb_ref  prer_b   VDDA}
         {mos xpnrb pfet_01v8_hvt 0.84 0.15 enb_ref  pd_n     VDDA}
     }
@@ -78,21 +74,22 @@ set rows {
         {well VDDA}
         {mos xper     pfet_01v8_hvt 1.68 0.15 en_ref    enb_ref VDDA}
         {mos xpdl1    pfet_01v8_hvt 0.42 0.15 enb_ref_d enb_ref VDDA}
+        {mos xgk_ref  pfet_01v8_hvt 0.42 1.0  casc_ref  enb_ref_late VDDA}
         {at $high_x}
         {well VSSA}
         {mos xneh     nfet_01v8 0.84 0.15 en_high    enb_high VSSA}
-        {mos xndh1    nfet_01v8 0.42 0.15 enb_high_d enb_high VSSA}
         {mos xbd_high nfet_01v8 1.0  0.15 bot_high   enb_high VSSA}
         {mos xgd_high nfet_01v8 0.84 0.35 casc_high  enb_high VSSA}
         {well VDDA}
         {mos xpeh     pfet_01v8_hvt 1.68 0.15 en_high    enb_high VDDA}
-        {mos xpdh1    pfet_01v8_hvt 0.42 0.15 enb_high_d enb_high VDDA}
+        {mos xgk_high pfet_01v8_hvt 0.42 1.0  casc_high  off_high VDDA}
         {at $low_x}
         {well VSSA}
         {mos xnel     nfet_01v8 0.84 0.15 en_low   enb_low VSSA}
         {mos xgd_low  nfet_01v8 0.84 0.35 casc_low enb_low VSSA}
         {well VDDA}
-        {mos xpel     pfet_01v8_hvt 1.68 0.15 en_low enb_low VDDA}
+        {mos xpel     pfet_01v8_hvt 1.68 0.15 en_low   enb_low VDDA}
+        {mos xgk_low  pfet_01v8_hvt 0.42 1.0  casc_low off_low VDDA}
     }
     {
         {at 0}
@@ -104,16 +101,18 @@ set rows {
         {mos xcu_ref  pfet_01v8_hvt 0.84 0.15 ctl_ref      en_ref    VDDA}
         {at $high_x}
         {well VSSA}
-        {mos xndh2    nfet_01v8 0.42 1.0  enb_high_hold enb_high_d VSSA}
-        {mos xcd_high nfet_01v8 0.42 0.15 ctl_high      en_high    bot_high}
+        {mos xci_high nfet_01v8 1.26 0.15 ctl_high off_low cs_high}
+        {mos xcd_high nfet_01v8 1.26 0.15 cs_high  en_high bot_high}
         {well VDDA}
-        {mos xpdh2    pfet_01v8_hvt 0.42 0.15 enb_high_hold enb_high_d VDDA}
-        {mos xcu_high pfet_01v8_hvt 0.84 0.15 ctl_high      en_high    VDDA}
+        {mos xcu_high pfet_01v8_hvt 0.84 0.15 ctl_high en_high VDDA}
+        {mos xcv_high pfet_01v8_hvt 0.42 0.15 ctl_high off_low VDDA}
         {at $low_x}
         {well VSSA}
-        {mos xcd_low  nfet_01v8 0.42 0.15 ctl_low en_low VSSA}
+        {mos xci_low  nfet_01v8 1.26 0.15 ctl_low off_high cs_low}
+        {mos xcd_low  nfet_01v8 1.26 0.15 cs_low  en_low   VSSA}
         {well VDDA}
-        {mos xcu_low  pfet_01v8_hvt 0.84 0.15 ctl_low en_low VDDA}
+        {mos xcu_low  pfet_01v8_hvt 0.84 0.15 ctl_low en_low   VDDA}
+        {mos xcv_low  pfet_01v8_hvt 0.42 0.15 ctl_low off_high VDDA}
     }
     {
         {at 0}
@@ -124,12 +123,12 @@ set rows {
         {mos xpg_ref  pfet_01v8_hvt 1.0 0.15 gate_ref ctl_ref top_ref}
         {at $high_x}
         {well VSSA}
-        {mos xbh_high nfet_01v8 0.42 0.15 bot_high enb_high_hold VSSA}
+        {mos xbh_high nfet_01v8 1.0 0.15 bot_high off_high VSSA}
         {well top_high}
-        {mos xpg_high pfet_01v8_hvt 1.0 0.15 gate_high ctl_high top_high}
+        {mos xpg_high pfet_01v8_hvt 1.5 0.15 gate_high ctl_high top_high}
         {at $low_x}
         {well VDDA}
-        {mos xpg_low  pfet_01v8_hvt 1.0 0.15 gate_low ctl_low top_low}
+        {mos xpg_low  pfet_01v8_hvt 2.0 0.15 gate_low ctl_low top_low}
     }
     {
         {at 0}
@@ -141,19 +140,20 @@ set rows {
         {well VSSA}
         {mos xbr_high nfet_01v8 1.0 0.15 bot_high  gate_high VREF}
         {mos xgc_high nfet_01v8 1.0 0.15 gate_high VDDA      casc_high}
+        {mos xsa_high nfet_01v8_lvt 0.84 0.15 gate_high VDDA sense_high}
+        {mos xsn_high nfet_01v8 0.42 0.15 off_high sense_high VSSA}
         {well top_high}
         {mos xpc_high pfet_01v8_hvt 0.42 0.5 top_high gate_high VDDA}
-        {well VSSA 3.0}
-        {mos xsn_high nfet_g5v0d10v5 0.42 1.0 off_high gate_high VSSA}
-        {well VDDA 3.0}
-        {mos xsp_high pfet_g5v0d10v5 1.5 0.5 off_high gate_high VDDA}
+        {well VDDA}
+        {mos xsp_high pfet_01v8     3.0  0.15 off_high   sense_high VDDA}
+        {mos xsr_high pfet_01v8_hvt 0.42 1.0  sense_high off_high   VDDA}
         {at $low_x}
         {well VSSA}
         {mos xgc_low  nfet_01v8 1.0  0.15 gate_low VDDA     casc_low}
-        {mos xsn_low  nfet_01v8 0.42 0.15 off_low  gate_low VSSA}
+        {mos xsn_low  nfet_01v8 1.26 0.15 off_low  gate_low VSSA}
         {well VDDA}
         {mos xpc_low  pfet_01v8_hvt 0.42 0.5  top_low gate_low VDDA}
-        {mos xsp_low  pfet_01v8_hvt 1.0  0.15 off_low gate_low VDDA}
+        {mos xsp_low  pfet_01v8_hvt 3.0  0.15 off_low gate_low VDDA}
     }
     {
         {at 0}

@@ -33,28 +33,22 @@ xpbf4     preg_b         preg_n         VDDA           VDDA      sky130_fd_pr__p
 * Enables
 * ------------------------------------------------------------------------------
 
-* Each side of the driver is enabled only while the sensed gate of the other side
-* is low, which makes the break-before-make
-xnnha     enb_high       drvh_b         nh_s1          VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series stack, sized for the gap
-xnnhb     nh_s1          pd_n           nh_s2          VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series stack, sized for the gap
-xnnhc     nh_s2          off_low        VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series stack, sized for the gap
+xnnha     enb_high       drvh_b         nh_s1          VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series pair
+xnnhb     nh_s1          pd_n           VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series pair
 xpnha     enb_high       drvh_b         VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; hvt, low power-down leakage
 xpnhb     enb_high       pd_n           VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; hvt, low power-down leakage
-xpnhc     enb_high       off_low        VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; hvt, low power-down leakage
 xneh      en_high        enb_high       VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; drives the bootstrap control gates
 xpeh      en_high        enb_high       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  ; hvt pull-up, low power-down leakage
 
-xnnla     enb_low        drvl_b         nl_s1          VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series stack, sized for the gap
-xnnlb     nl_s1          pd_n           nl_s2          VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series stack, sized for the gap
-xnnlc     nl_s2          off_high       VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series stack, sized for the gap
+xnnla     enb_low        drvl_b         nl_s1          VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series pair
+xnnlb     nl_s1          pd_n           VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series pair
 xpnla     enb_low        drvl_b         VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; hvt, low power-down leakage
 xpnlb     enb_low        pd_n           VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; hvt, low power-down leakage
-xpnlc     enb_low        off_high       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; hvt, low power-down leakage
 xnel      en_low         enb_low        VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; drives the bootstrap control gates
 xpel      en_low         enb_low        VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  ; hvt pull-up, low power-down leakage
 
-xnnra     enb_ref        prer_b         nr_s1          VSSA      sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series stack, sized for the gap
-xnnrb     nr_s1          pd_n           VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series stack, sized for the gap
+xnnra     enb_ref        prer_b         nr_s1          VSSA      sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair
+xnnrb     nr_s1          pd_n           VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; series pair
 xpnra     enb_ref        prer_b         VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; hvt, low power-down leakage
 xpnrb     enb_ref        pd_n           VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; hvt, low power-down leakage
 xner      en_ref         enb_ref        VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; drives the bootstrap control gates
@@ -67,13 +61,6 @@ xpdl1     enb_ref_d      enb_ref        VDDA           VDDA      sky130_fd_pr__p
 xndl2     enb_ref_late   enb_ref_d      VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; long L, slow fall holds the plate at turn-on
 xpdl2     enb_ref_late   enb_ref_d      VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; hvt, part of the delay
 
-* Copy of enb_high that falls late, holds the high-side bottom plate at VSSA
-* until the boosted gate has lifted it
-xndh1     enb_high_d     enb_high       VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, part of the delay
-xpdh1     enb_high_d     enb_high       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; hvt, part of the delay
-xndh2     enb_high_hold  enb_high_d     VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; long L, slow fall sets the hold
-xpdh2     enb_high_hold  enb_high_d     VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; hvt, fast rise
-
 * ------------------------------------------------------------------------------
 * High side, NMOS bootstrapped to VREF
 * ------------------------------------------------------------------------------
@@ -83,30 +70,41 @@ xcb_high  top_high bot_high sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF,
 
 * Precharge and gate switches, n-wells on the boosted top plate
 xpc_high  top_high       gate_high      VDDA           top_high  sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges the capacitor between bits, long L for leakage
-xpg_high  gate_high      ctl_high       top_high       top_high  sky130_fd_pr__pfet_01v8_hvt  w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; connects the capacitor to the gate, sets the turn-on time
+xpg_high  gate_high      ctl_high       top_high       top_high  sky130_fd_pr__pfet_01v8_hvt  w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; connects the capacitor to the gate, sets the turn-on time
 
 * Control of the gate switch, tied to the bottom plate while on so that its
-* oxide sees only the boost
+* oxide sees only the boost. The gate switch closes only once the low-side sense
+* reports its gate off, which makes the break-before-make a single stage
 xcu_high  ctl_high       en_high        VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; opens the gate switch quickly at turn-off
-xcd_high  ctl_high       en_high        bot_high       VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, only follows the bottom plate
+xcv_high  ctl_high       off_low        VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, holds the switch open while the low side is on
+xci_high  ctl_high       off_low        cs_high        VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; late input next to the output
+xcd_high  cs_high        en_high        bot_high       VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series pair, sized for the gap
 
 * Bottom plate to VSSA while off and to VREF while on
 xbd_high  bot_high       enb_high       VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; fast bottom-plate discharge at turn-off
-xbh_high  bot_high       enb_high_hold  VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, holds the plate while the gate rises
+xbh_high  bot_high       off_high       VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; holds the plate until the sense sees the gate up, sets the turn-on time
 xbr_high  bot_high       gate_high      VREF           VSSA      sky130_fd_pr__nfet_01v8      w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; boosted gate, lifts the bottom plate in 0.1 ns
 
-* Gate discharge, cascoded because the gate goes above VDDA
+* Gate discharge, cascoded because the gate goes above VDDA. The keeper holds
+* the middle node at VDDA while the gate is up, so that the pull-down never sees
+* more than VDDA
 xgc_high  gate_high      VDDA           casc_high      VSSA      sky130_fd_pr__nfet_01v8      w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; cascode, wide so that the pull-down sets the speed
 xgd_high  casc_high      enb_high       VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; turn-off time against leakage that droops the held gate
+xgk_high  casc_high      off_high       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak, long L keeps the hvt leakage low at ss
 
 * Output switch, two in series against leakage. The middle diffusion is
 * uncontacted and the XDRV diffusion is shared with the low side
 xs1_high  VREF           gate_high      mid_high       VSSA      sky130_fd_pr__nfet_01v8      w=1.27 l=0.18 ad=0.3683 as=0.1333 pd=3.12  ps=1.48  ; on-resistance, matched to the low side within 0.15 kOhm
 xs2_high  mid_high       gate_high      XDRV           VSSA      sky130_fd_pr__nfet_01v8      w=1.27 l=0.18 ad=0.1333 as=0.1841 pd=1.48  ps=1.56  ; same as the rail device; L 0.18 leaks a fifth of L 0.15 at ff_hot
 
-* Gate sense, thick oxide because the gate goes above VDDA
-xsn_high  off_high       gate_high      VSSA           VSSA      sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak pull-down raises the trip point, long L for leakage
-xsp_high  off_high       gate_high      VDDA           VDDA      sky130_fd_pr__pfet_g5v0d10v5 w=1.5  l=0.5  ad=0.435  as=0.435  pd=3.58  ps=3.58  ; strong pull-up, fast rise once the switch is off
+* Gate sense. The lvt cascode at VDDA hands the gate to a thin inverter once it
+* falls below about VDDA - 0.5 V, which is under the switch threshold with the
+* source at VREF at every corner. The restorer lifts the cascode node to VDDA
+* while the gate is up.
+xsa_high  gate_high      VDDA           sense_high     VSSA      sky130_fd_pr__nfet_01v8_lvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; narrow, light load on the boosted gate
+xsn_high  off_high       sense_high     VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, skews the trip up
+xsp_high  off_high       sense_high     VDDA           VDDA      sky130_fd_pr__pfet_01v8      w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  ; standard Vt, fast rise into the low-side control at ss
+xsr_high  sense_high     off_high       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak restorer, yields to the cascode
 
 * ------------------------------------------------------------------------------
 * Low side, the same circuit with its bottom plate on VSSA
@@ -117,16 +115,19 @@ xcb_low   top_low VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, the 
 
 * Precharge and gate switches, n-wells on VDDA because the top plate stays below it
 xpc_low   top_low        gate_low       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges the capacitor between bits, long L for leakage
-xpg_low   gate_low       ctl_low        top_low        VDDA      sky130_fd_pr__pfet_01v8_hvt  w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; connects the capacitor to the gate, sets the turn-on time
+xpg_low   gate_low       ctl_low        top_low        VDDA      sky130_fd_pr__pfet_01v8_hvt  w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; connects the capacitor to the gate, sets the turn-on time
 
-* Control of the gate switch, tied to the bottom plate while on so that its
-* oxide sees only the boost
+* Control of the gate switch, closed only once the high-side sense reports its
+* gate off
 xcu_low   ctl_low        en_low         VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; opens the gate switch quickly at turn-off
-xcd_low   ctl_low        en_low         VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, only follows the bottom plate
+xcv_low   ctl_low        off_high       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, holds the switch open while the high side is on
+xci_low   ctl_low        off_high       cs_low         VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; late input next to the output
+xcd_low   cs_low         en_low         VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; series pair, sized for the gap
 
-* Gate discharge, as on the high side
+* Gate discharge and keeper, as on the high side
 xgc_low   gate_low       VDDA           casc_low       VSSA      sky130_fd_pr__nfet_01v8      w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; cascode, wide so that the pull-down sets the speed
 xgd_low   casc_low       enb_low        VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; turn-off time against leakage that droops the held gate
+xgk_low   casc_low       off_low        VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak, long L keeps the hvt leakage low at ss
 
 * Output switch, two in series against leakage. The middle diffusion is
 * uncontacted and the XDRV diffusion is shared with the high side
@@ -134,8 +135,8 @@ xs1_low   VSSA           gate_low       mid_low        VSSA      sky130_fd_pr__n
 xs2_low   mid_low        gate_low       XDRV           VSSA      sky130_fd_pr__nfet_01v8      w=1.05 l=0.18 ad=0.1103 as=0.1522 pd=1.26  ps=1.34  ; same as the rail device; L 0.18 leaks a fifth of L 0.15 at ff_hot
 
 * Gate sense, thin oxide because this gate stays below VDDA
-xsn_low   off_low        gate_low       VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, keeps the trip point near the switch threshold
-xsp_low   off_low        gate_low       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; hvt, off while the gate is held 8 % below VDDA
+xsn_low   off_low        gate_low       VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; keeps the trip point near the switch threshold
+xsp_low   off_low        gate_low       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  ; hvt, off while the gate is held 8 % below VDDA; wide for the rise at ss
 
 * ------------------------------------------------------------------------------
 * Preset to reference, NMOS bootstrapped from NRC
@@ -166,6 +167,7 @@ xbd_ref   bot_ref        enb_ref_late   VSSA           VSSA      sky130_fd_pr__n
 * Gate discharge, cascoded because the gate goes above VDDA
 xgc_ref   gate_ref       VDDA           casc_ref       VSSA      sky130_fd_pr__nfet_01v8      w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; cascode, wide so that the pull-down sets the speed
 xgd_ref   casc_ref       enb_ref_late   VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; turn-off time against leakage that droops the held gate
+xgk_ref   casc_ref       enb_ref_late   VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; keeper, on only once the late enable has fallen
 
 * Output switch, two in series against leakage. The middle diffusion is
 * uncontacted and the NRC diffusion is shared with the preset to ground
