@@ -53,7 +53,8 @@ if t_start < 0 | t_end < t_start
   quit 1
 end
 let tau1_ns = (t_end - t_start) / 2 * 1e9
-let tdel_over_tau1 = 80 / tau1_ns
+* Tdel is the 9 clocks that the sequencer loads at reset
+let tdel_over_tau1 = 90 / tau1_ns
 echo "tau1_ns = $&tau1_ns"
 echo "tdel_over_tau1 = $&tdel_over_tau1"
 .endc

@@ -19,7 +19,9 @@ cload out 0 10p
 * The default gmin with a tight current tolerance. Internal nodes of the
 * series stacks have almost no conductance when their devices are off, and with
 * gmin at 1e-15 S the default abstol lets them wander by hundreds of volts.
-.options gmin=1e-12 abstol=1e-15
+* Gear integration, because trapezoidal ringing at the 0.5 ns steps across an
+* edge lifts every inverter output a few hundred mV above its supply.
+.options gmin=1e-12 abstol=1e-15 method=gear
 
 * Every node is kept, because the post script reads the terminals of every
 * device from the netlists

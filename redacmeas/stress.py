@@ -168,15 +168,16 @@ def figures(path):
             items.append((kind, max(stress["vgs"], stress["vgd"], stress["vds"]), where))
             items.append(("forward", stress["forward"], where))
     worst = worst_of(items)
-    for kind in ("thin", "thick", "forward"):
-        if kind not in worst:
-            raise WaveError(f"no {kind} device found")
-        print(f"worst {kind}: {worst[kind][1]}", file=sys.stderr)
-    return {
-        "thin_max_v":          worst["thin"][0],
-        "thick_max_v":         worst["thick"][0],
-        "well_forward_max_mv": worst["forward"][0] * 1e3,
-    }
+    if "thin" not in worst:
+        raise WaveError("no thin-oxide device found")
+    for kind, (_, where) in worst.items():
+        print(f"worst {kind}: {where}", file=sys.stderr)
+
+    # A thick-oxide figure only where such a device is drawn
+    result = {"thin_max_v": worst["thin"][0], "well_forward_max_mv": worst["forward"][0] * 1e3}
+    if "thick" in worst:
+        result["thick_max_v"] = worst["thick"][0]
+    return result
 
 
 def main(argv):

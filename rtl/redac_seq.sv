@@ -13,7 +13,7 @@ module redac_seq #(
   parameter int SHARE_CLOCKS   = 400,
   parameter int SETTLE_CLOCKS  = 300,
   parameter int COMPARE_CLOCKS = 400,
-  parameter int DELAY_RESET    = 8,
+  parameter int DELAY_RESET    = 9,
   parameter int M_BASE         = 2048
 ) (
   input  logic        CLK,

@@ -111,9 +111,9 @@ figure = "driver.prer_residue_uv"
 max    = 20
 
 [[spec]]
-name   = "rcnet_tau1"
-figure = "rcnet.tau1_ns"
-max    = 16
+name   = "rcnet_tdel_ratio"
+figure = "rcnet.tdel_over_tau1"
+min    = 5
 
 [[spec]]
 name   = "comp_decide"

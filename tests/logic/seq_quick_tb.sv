@@ -173,8 +173,8 @@ module seq_quick_tb;
       errors++;
     end
 
-    // Tdel of 8 clocks loses 80 ns of 25 us
-    gain = $exp(-80.0 / tau_ns);
+    // Tdel of 9 clocks loses 90 ns of 25 us
+    gain = $exp(-90.0 / tau_ns);
     expect_code(511, 511.0 * gain);
     expect_code(1008, 1008.0 * gain);
 
