@@ -160,8 +160,9 @@ set rows {
         {well VSSA}
         {line {c VREF} {g gate_ref 0.42} u {g gate_ref 0.42} {c NRC}
               {g preg_b 0.42} u {g preg_b 0.42} {c VSSA}}
-        {line {c NRC} {g enb_ref_late 1.4} {c NRC} {g en_ref 0.42} u {g en_ref 0.42}
-              {c bot_ref}}
+        {line {c NRC} {g en_ref 0.42} u {g en_ref 0.42} {c bot_ref}}
+        {well enb_ref_late}
+        {mos xdm_ref pfet_01v8 1.1 0.18 enb_ref_late NRC enb_ref_late}
         {at $xdrv_x}
         {well VSSA}
         {line {c VREF} {g gate_high 1.27} u {g gate_high 1.27} {c XDRV}

@@ -174,9 +174,11 @@ xgk_ref   casc_ref       enb_ref_late   VDDA           VDDA      sky130_fd_pr__p
 xs1_ref   VREF           gate_ref       mid_ref        VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.18 ad=0.1218 as=0.0441 pd=1.42  ps=0.63  ; minimum, leakage; settles 32 pF in well under 10 us
 xs2_ref   mid_ref        gate_ref       NRC            VSSA      sky130_fd_pr__nfet_01v8      w=0.42 l=0.18 ad=0.0441 as=0.0609 pd=0.63  ps=0.71  ; same as the rail device; L 0.18 leaks a fifth of L 0.15 at ff_hot
 
-* Dummy on NRC. The charge that it takes from its gate as the late enable rises
-* cancels the channel and overlap charge that the opening switch draws from NRC
-xdm_ref   NRC            enb_ref_late   NRC            VSSA      sky130_fd_pr__nfet_01v8      w=1.4  l=0.18 ad=0.406  as=0.26   pd=3.38  ps=1.8   ; sized to cancel at ss_cold, leaves under 10 uV at tt
+* Dummy on NRC, a PMOS capacitor with its gate on NRC and its diffusions and
+* n-well on the late enable. It inverts as the late enable rises past NRC + Vtp,
+* which cancels the channel and overlap charge that the opening switch draws
+* from NRC. NRC sees only the gate, so the dummy adds no junction leakage
+xdm_ref   enb_ref_late   NRC            enb_ref_late   enb_ref_late sky130_fd_pr__pfet_01v8   w=1.1  l=0.18 ad=0.319  as=0.319  pd=2.78  ps=2.78  ; sized on the extraction, whose NRC route couples to en_ref and the plate
 
 * ------------------------------------------------------------------------------
 * Preset to ground
