@@ -16,6 +16,7 @@ set high_x        11.0  ;# left edges of the high-side and low-side columns
 set low_x         30.0
 set xdrv_x        31.5
 set cap_clearance 1.0   ;# plate metal3 to other metal3, capm.11
+set boost_side    14.0  ;# high-side and low-side boost capacitors
 
 # ---- Rows, top to bottom ------------------------------------------------------
 # mos NAME DEVICE W L D G S, with D on the left. A well item starts a group
@@ -165,13 +166,13 @@ set rows {
         {mos xdm_ref pfet_01v8 1.1 0.18 enb_ref_late NRC enb_ref_late}
         {at $xdrv_x}
         {well VSSA}
-        {line {c VREF} {g gate_high 1.27} u {g gate_high 1.27} {c XDRV}
+        {line {c VREF} {g gate_high 1.29} u {g gate_high 1.29} {c XDRV}
               {g gate_low 1.05} u {g gate_low 1.05} {c VSSA}}
     }
     {
-        {cap xcb_ref  top_ref  bot_ref  0}
-        {cap xcb_high top_high bot_high {$high_x + 2.0}}
-        {cap xcb_low  top_low  VSSA     {$low_x + 2.0}}
+        {cap xcb_ref  top_ref  bot_ref  0                10.0}
+        {cap xcb_high top_high bot_high {$high_x + 2.0} $boost_side}
+        {cap xcb_low  top_low  VSSA     {$low_x + 2.0}  $boost_side}
     }
 }
 
@@ -359,20 +360,22 @@ proc line {args} {
     grow_row $y1
 }
 
-# MIM capacitor, top plate on metal4, bottom plate on metal3
-proc cap {name top bottom left} {
+# Square MIM capacitor, top plate on metal4, bottom plate on metal3. The
+# generator's bottom plate reaches 0.2 um past the capacitor and 1.66 um on
+# the right.
+proc cap {name top bottom left side} {
     global x y drawing
     set x [value $left]
+    set side [value $side]
     if {$drawing} {
         box values $x $y $x $y
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 10 l 10
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
     }
-    set cx [expr {$x + 5.93}]
-    set cy [expr {$y + 5.2}]
-    pin $top plate [expr {$cx - 0.73}] [expr {$cy + 4.8}]
-    pin $bottom bottom [expr {$cx - 4.5}] [expr {$cy + 5.2}]
-    set x [expr {$x + 11.86}]
-    grow_row [expr {$y + 10.4 + $::cap_clearance}]
+    set cx [expr {$x + $side / 2 + 0.2}]
+    pin $top plate $cx [expr {$y + $side}]
+    pin $bottom bottom [expr {$x + 1.43}] [expr {$y + $side + 0.4}]
+    set x [expr {$x + $side + 1.86}]
+    grow_row [expr {$y + $side + 0.4 + $::cap_clearance}]
 }
 
 proc place_row {items} {

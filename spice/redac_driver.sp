@@ -66,7 +66,7 @@ xpdl2     enb_ref_late   enb_ref_d      VDDA           VDDA      sky130_fd_pr__p
 * ------------------------------------------------------------------------------
 
 * Bootstrap capacitor, charged to VDDA while off
-xcb_high  top_high bot_high sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, keeps 92 % of VDDA on the gate
+xcb_high  top_high bot_high sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; about 390 fF, more drive narrows the body-effect spread of R_H - R_L
 
 * Precharge and gate switches, n-wells on the boosted top plate
 xpc_high  top_high       gate_high      VDDA           top_high  sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges the capacitor between bits, long L for leakage
@@ -93,9 +93,10 @@ xgd_high  casc_high      enb_high       VSSA           VSSA      sky130_fd_pr__n
 xgk_high  casc_high      off_high       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=1.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak, long L keeps the hvt leakage low at ss
 
 * Output switch, two in series against leakage. The middle diffusion is
-* uncontacted and the XDRV diffusion is shared with the low side
-xs1_high  VREF           gate_high      mid_high       VSSA      sky130_fd_pr__nfet_01v8      w=1.27 l=0.18 ad=0.3683 as=0.1333 pd=3.12  ps=1.48  ; on-resistance, matched to the low side within 0.15 kOhm
-xs2_high  mid_high       gate_high      XDRV           VSSA      sky130_fd_pr__nfet_01v8      w=1.27 l=0.18 ad=0.1333 as=0.1841 pd=1.48  ps=1.56  ; same as the rail device; L 0.18 leaks a fifth of L 0.15 at ff_hot
+* uncontacted and the XDRV diffusion is shared with the low side. The shared
+* diffusion (0.4013 um2, 3.23 um) is split evenly, as the extraction does
+xs1_high  VREF           gate_high      mid_high       VSSA      sky130_fd_pr__nfet_01v8      w=1.29 l=0.18 ad=0.3741 as=0.1355 pd=3.16  ps=1.5   ; 1.23 times the low side, balances the body effect at 1.62 and 1.98 V
+xs2_high  mid_high       gate_high      XDRV           VSSA      sky130_fd_pr__nfet_01v8      w=1.29 l=0.18 ad=0.1355 as=0.2006 pd=1.5   ps=1.615 ; same as the rail device; L 0.18 leaks a fifth of L 0.15 at ff_hot
 
 * Gate sense. The lvt cascode at VDDA hands the gate to a thin inverter once it
 * falls below about VDDA - 0.5 V, which is under the switch threshold with the
@@ -111,7 +112,7 @@ xsr_high  sense_high     off_high       VDDA           VDDA      sky130_fd_pr__p
 * ------------------------------------------------------------------------------
 
 * Bootstrap capacitor, charged to VDDA while off
-xcb_low   top_low VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, the same boost as the high side
+xcb_low   top_low VSSA sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; about 390 fF, the same boost as the high side
 
 * Precharge and gate switches, n-wells on VDDA because the top plate stays below it
 xpc_low   top_low        gate_low       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges the capacitor between bits, long L for leakage
@@ -131,8 +132,8 @@ xgk_low   casc_low       off_low        VDDA           VDDA      sky130_fd_pr__p
 
 * Output switch, two in series against leakage. The middle diffusion is
 * uncontacted and the XDRV diffusion is shared with the high side
-xs1_low   VSSA           gate_low       mid_low        VSSA      sky130_fd_pr__nfet_01v8      w=1.05 l=0.18 ad=0.3045 as=0.1103 pd=2.68  ps=1.26  ; on-resistance, matched to the high side within 0.15 kOhm
-xs2_low   mid_low        gate_low       XDRV           VSSA      sky130_fd_pr__nfet_01v8      w=1.05 l=0.18 ad=0.1103 as=0.1522 pd=1.26  ps=1.34  ; same as the rail device; L 0.18 leaks a fifth of L 0.15 at ff_hot
+xs1_low   VSSA           gate_low       mid_low        VSSA      sky130_fd_pr__nfet_01v8      w=1.05 l=0.18 ad=0.3045 as=0.1103 pd=2.68  ps=1.26  ; on-resistance, R_H - R_L within 0.15 kOhm at every corner
+xs2_low   mid_low        gate_low       XDRV           VSSA      sky130_fd_pr__nfet_01v8      w=1.05 l=0.18 ad=0.1103 as=0.2006 pd=1.26  ps=1.615 ; same as the rail device; L 0.18 leaks a fifth of L 0.15 at ff_hot
 
 * Gate sense, thin oxide because this gate stays below VDDA
 xsn_low   off_low        gate_low       VSSA           VSSA      sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; keeps the trip point near the switch threshold
