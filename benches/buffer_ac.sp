@@ -15,6 +15,11 @@ rxch   xchsrc  xch    1k
 vpdt   pdtsrc  0      {vdd}
 rpdt   pdtsrc  pdt    1k
 
+* Pin and route capacitance of the control nets
+cpd    pd      0      50f
+cpdt   pdt     0      50f
+cxch   xch     0      20f
+
 * ------------------------------------------------------------------------------
 * Loop gain: loop broken between OUT and FB, AC injected into FB
 * ------------------------------------------------------------------------------
@@ -25,6 +30,20 @@ lbreak out1   fb1    1e12
 cbreak fb1    inj    1e3
 vinj   inj    0      dc 0 ac 1
 cload1 out1   0      10p
+
+* The sample-hold on the loop output, with BIN on the buffer input and the
+* regulator's 10 pF on OUT. Its controls set the load that BOUT sees: Ch through
+* its switch in track, the wells alone in hold before OEN, and the 10 pF behind
+* the output switch and its 50 kOhm after OEN.
+vshtrk shtrks 0      0
+vshhld shhlds 0      {vdd}
+vshoen shoens 0      0
+rshtrk shtrks shtrk  1k
+rshhld shhlds shhld  1k
+rshoen shoens shoen  1k
+rshnrc lev    shnrc  1k
+xshl   vdda   0      shnrc lev out1 shout shtrk shhld shoen pd redac_sh
+cshout shout  0      10p
 
 * ------------------------------------------------------------------------------
 * Input capacitance: closed-loop follower, AC on BIN
@@ -58,13 +77,13 @@ xbias4 vdda   0      ibp4 pdt redac_bias
 xstep4 vdda   0      bin3 out4 out4 ibp4 pdt xtrk redac_buffer
 cload4 out4   0      4p
 
-* Injection: the input floats on a 4 pF hold capacitor, set through 1 GOhm
+* Injection: the input floats on an 8 pF hold capacitor, set through 1 GOhm
 vhlo   hlo     0     0.0125
 vhhi   hhi     0     0.8
 rhlo   hlo     hold8 1e9
 rhhi   hhi     hold9 1e9
-chold8 hold8   0     4p
-chold9 hold9   0     4p
+chold8 hold8   0     8p
+chold9 hold9   0     8p
 .nodeset v(hold8)=0.0125 v(hold9)=0.8
 xbias8 vdda   0      ibp8 pdt redac_bias
 xex8   vdda   0      hold8 out8 out8 ibp8 pdt xtrk redac_buffer
@@ -82,25 +101,22 @@ cload9 out9   0      14p
 set num_threads=1
 let vsupply = 0
 
+* one line a margin, LEVEL STATE LOAD DEGREES, or the word failed
+echo "" > buffer_ac.dat
+
 * failing defaults, kept where a measure does not run
 let err_12m_uv = 1e9
 let res_12m_uv = 1e9
 let a1_12m_db = -1
 let cin_12m_ff = 1e9
-let pm_12m_track = -1
-let pm_12m_hold = -1
 let err_400m_uv = 1e9
 let res_400m_uv = 1e9
 let a1_400m_db = -1
 let cin_400m_ff = 1e9
-let pm_400m_track = -1
-let pm_400m_hold = -1
 let err_800m_uv = 1e9
 let res_800m_uv = 1e9
 let a1_800m_db = -1
 let cin_800m_ff = 1e9
-let pm_800m_track = -1
-let pm_800m_hold = -1
 let offset = 0
 let input = 0
 let out_track = 0
@@ -121,8 +137,13 @@ let out_floor_mv = 1e9
 * Steps, exchange and supply current. The transient runs first, from its own
 * operating point, as an operating point left by the AC runs stalled its first
 * XCH edge in some mismatch samples.
+* gmin 1e-15 S for the transient alone: with the default the time step stalled at
+* the XCH edges once the input pair sat in its own well, and with the lower value
+* kept the operating points after the transient did not converge.
 alter vpdt dc = 0
+option gmin=1e-15
 tran 20e-9 32e-6
+option gmin=1e-12
 meas tran final_rise find v(out3) at=7.9e-6
 meas tran final_fall find v(out3) at=19.9e-6
 let error_rise = abs(v(out3) - final_rise)
@@ -188,21 +209,52 @@ let input = 0.0125 - offset
 alter vlev dc = $&input
 op
 let err_12m_uv = 1e6 * (v(out1) - v(lev))
-foreach load 4e-12 10e-12 14e-12
-  alter cload1 = $load
+set level = lev12m
+set state = track
+foreach load 1 2 3 4 5 6
+  if $load = 1
+    set loadname = c4p
+    alter cload1 = 4e-12
+  end
+  if $load = 2
+    set loadname = c10p
+    alter cload1 = 10e-12
+  end
+  if $load = 3
+    set loadname = c14p
+    alter cload1 = 14e-12
+  end
+  if $load = 4
+    set loadname = sh_track
+    alter cload1 = 1e-15
+    alter vshtrk dc = $&vsupply
+    alter vshhld dc = 0
+  end
+  if $load = 5
+    set loadname = sh_hold
+  end
+  if $load = 6
+    set loadname = sh_out
+    alter vshoen dc = $&vsupply
+  end
   ac dec 20 1e-3 1e9
   let loop_db = db(-v(out1) / v(fb1))
   let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  let ugf = -1
+  let phase_ugf = 1e9
+  let phase_low = 1e9
   meas ac ugf when loop_db=0
   meas ac phase_ugf find loop_deg at=ugf
   meas ac phase_low find loop_deg at=1e-3
-  let pm = 180 + phase_ugf - phase_low
-  if pm_12m_track < 0
-    let pm_12m_track = pm
+  if ugf > 0 & phase_ugf < 1e8 & phase_low < 1e8
+    let pm = 180 + phase_ugf - phase_low
+    echo "$level $state $loadname $&pm" >> buffer_ac.dat
+  else
+    echo "$level $state $loadname failed" >> buffer_ac.dat
   end
-  if pm < pm_12m_track
-    let pm_12m_track = pm
-  end
+  alter vshtrk dc = 0
+  alter vshhld dc = $&vsupply
+  alter vshoen dc = 0
 end
 let stage_db = db(v(xloop.stage1) / v(fb1))
 let cin = -imag(i(vcin)) / (2 * pi * frequency)
@@ -225,21 +277,52 @@ alter vxch dc = $&vsupply
 alter vlev dc = $&out_track
 op
 let res_12m_uv = 1e6 * (v(out1) - 0.0125)
-foreach load 4e-12 10e-12 14e-12
-  alter cload1 = $load
+set level = lev12m
+set state = hold
+foreach load 1 2 3 4 5 6
+  if $load = 1
+    set loadname = c4p
+    alter cload1 = 4e-12
+  end
+  if $load = 2
+    set loadname = c10p
+    alter cload1 = 10e-12
+  end
+  if $load = 3
+    set loadname = c14p
+    alter cload1 = 14e-12
+  end
+  if $load = 4
+    set loadname = sh_track
+    alter cload1 = 1e-15
+    alter vshtrk dc = $&vsupply
+    alter vshhld dc = 0
+  end
+  if $load = 5
+    set loadname = sh_hold
+  end
+  if $load = 6
+    set loadname = sh_out
+    alter vshoen dc = $&vsupply
+  end
   ac dec 20 1e-3 1e9
   let loop_db = db(-v(out1) / v(fb1))
   let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  let ugf = -1
+  let phase_ugf = 1e9
+  let phase_low = 1e9
   meas ac ugf when loop_db=0
   meas ac phase_ugf find loop_deg at=ugf
   meas ac phase_low find loop_deg at=1e-3
-  let pm = 180 + phase_ugf - phase_low
-  if pm_12m_hold < 0
-    let pm_12m_hold = pm
+  if ugf > 0 & phase_ugf < 1e8 & phase_low < 1e8
+    let pm = 180 + phase_ugf - phase_low
+    echo "$level $state $loadname $&pm" >> buffer_ac.dat
+  else
+    echo "$level $state $loadname failed" >> buffer_ac.dat
   end
-  if pm < pm_12m_hold
-    let pm_12m_hold = pm
-  end
+  alter vshtrk dc = 0
+  alter vshhld dc = $&vsupply
+  alter vshoen dc = 0
 end
 let stage_db = db(v(xloop.stage1) / v(fb1))
 meas ac a1_low find stage_db at=1e-3
@@ -253,21 +336,52 @@ let input = 0.4 - offset
 alter vlev dc = $&input
 op
 let err_400m_uv = 1e6 * (v(out1) - v(lev))
-foreach load 4e-12 10e-12 14e-12
-  alter cload1 = $load
+set level = lev400m
+set state = track
+foreach load 1 2 3 4 5 6
+  if $load = 1
+    set loadname = c4p
+    alter cload1 = 4e-12
+  end
+  if $load = 2
+    set loadname = c10p
+    alter cload1 = 10e-12
+  end
+  if $load = 3
+    set loadname = c14p
+    alter cload1 = 14e-12
+  end
+  if $load = 4
+    set loadname = sh_track
+    alter cload1 = 1e-15
+    alter vshtrk dc = $&vsupply
+    alter vshhld dc = 0
+  end
+  if $load = 5
+    set loadname = sh_hold
+  end
+  if $load = 6
+    set loadname = sh_out
+    alter vshoen dc = $&vsupply
+  end
   ac dec 20 1e-3 1e9
   let loop_db = db(-v(out1) / v(fb1))
   let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  let ugf = -1
+  let phase_ugf = 1e9
+  let phase_low = 1e9
   meas ac ugf when loop_db=0
   meas ac phase_ugf find loop_deg at=ugf
   meas ac phase_low find loop_deg at=1e-3
-  let pm = 180 + phase_ugf - phase_low
-  if pm_400m_track < 0
-    let pm_400m_track = pm
+  if ugf > 0 & phase_ugf < 1e8 & phase_low < 1e8
+    let pm = 180 + phase_ugf - phase_low
+    echo "$level $state $loadname $&pm" >> buffer_ac.dat
+  else
+    echo "$level $state $loadname failed" >> buffer_ac.dat
   end
-  if pm < pm_400m_track
-    let pm_400m_track = pm
-  end
+  alter vshtrk dc = 0
+  alter vshhld dc = $&vsupply
+  alter vshoen dc = 0
 end
 let stage_db = db(v(xloop.stage1) / v(fb1))
 let cin = -imag(i(vcin)) / (2 * pi * frequency)
@@ -287,21 +401,52 @@ alter vxch dc = $&vsupply
 alter vlev dc = $&out_track
 op
 let res_400m_uv = 1e6 * (v(out1) - 0.4)
-foreach load 4e-12 10e-12 14e-12
-  alter cload1 = $load
+set level = lev400m
+set state = hold
+foreach load 1 2 3 4 5 6
+  if $load = 1
+    set loadname = c4p
+    alter cload1 = 4e-12
+  end
+  if $load = 2
+    set loadname = c10p
+    alter cload1 = 10e-12
+  end
+  if $load = 3
+    set loadname = c14p
+    alter cload1 = 14e-12
+  end
+  if $load = 4
+    set loadname = sh_track
+    alter cload1 = 1e-15
+    alter vshtrk dc = $&vsupply
+    alter vshhld dc = 0
+  end
+  if $load = 5
+    set loadname = sh_hold
+  end
+  if $load = 6
+    set loadname = sh_out
+    alter vshoen dc = $&vsupply
+  end
   ac dec 20 1e-3 1e9
   let loop_db = db(-v(out1) / v(fb1))
   let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  let ugf = -1
+  let phase_ugf = 1e9
+  let phase_low = 1e9
   meas ac ugf when loop_db=0
   meas ac phase_ugf find loop_deg at=ugf
   meas ac phase_low find loop_deg at=1e-3
-  let pm = 180 + phase_ugf - phase_low
-  if pm_400m_hold < 0
-    let pm_400m_hold = pm
+  if ugf > 0 & phase_ugf < 1e8 & phase_low < 1e8
+    let pm = 180 + phase_ugf - phase_low
+    echo "$level $state $loadname $&pm" >> buffer_ac.dat
+  else
+    echo "$level $state $loadname failed" >> buffer_ac.dat
   end
-  if pm < pm_400m_hold
-    let pm_400m_hold = pm
-  end
+  alter vshtrk dc = 0
+  alter vshhld dc = $&vsupply
+  alter vshoen dc = 0
 end
 let stage_db = db(v(xloop.stage1) / v(fb1))
 meas ac a1_low find stage_db at=1e-3
@@ -316,21 +461,52 @@ alter vlev dc = $&input
 op
 let err_800m_uv = 1e6 * (v(out1) - v(lev))
 let tail_800m_mv = 1e3 * (v(vdda) - v(xloop.tail))
-foreach load 4e-12 10e-12 14e-12
-  alter cload1 = $load
+set level = lev800m
+set state = track
+foreach load 1 2 3 4 5 6
+  if $load = 1
+    set loadname = c4p
+    alter cload1 = 4e-12
+  end
+  if $load = 2
+    set loadname = c10p
+    alter cload1 = 10e-12
+  end
+  if $load = 3
+    set loadname = c14p
+    alter cload1 = 14e-12
+  end
+  if $load = 4
+    set loadname = sh_track
+    alter cload1 = 1e-15
+    alter vshtrk dc = $&vsupply
+    alter vshhld dc = 0
+  end
+  if $load = 5
+    set loadname = sh_hold
+  end
+  if $load = 6
+    set loadname = sh_out
+    alter vshoen dc = $&vsupply
+  end
   ac dec 20 1e-3 1e9
   let loop_db = db(-v(out1) / v(fb1))
   let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  let ugf = -1
+  let phase_ugf = 1e9
+  let phase_low = 1e9
   meas ac ugf when loop_db=0
   meas ac phase_ugf find loop_deg at=ugf
   meas ac phase_low find loop_deg at=1e-3
-  let pm = 180 + phase_ugf - phase_low
-  if pm_800m_track < 0
-    let pm_800m_track = pm
+  if ugf > 0 & phase_ugf < 1e8 & phase_low < 1e8
+    let pm = 180 + phase_ugf - phase_low
+    echo "$level $state $loadname $&pm" >> buffer_ac.dat
+  else
+    echo "$level $state $loadname failed" >> buffer_ac.dat
   end
-  if pm < pm_800m_track
-    let pm_800m_track = pm
-  end
+  alter vshtrk dc = 0
+  alter vshhld dc = $&vsupply
+  alter vshoen dc = 0
 end
 let stage_db = db(v(xloop.stage1) / v(fb1))
 let cin = -imag(i(vcin)) / (2 * pi * frequency)
@@ -347,21 +523,52 @@ alter vxch dc = $&vsupply
 alter vlev dc = $&out_track
 op
 let res_800m_uv = 1e6 * (v(out1) - 0.8)
-foreach load 4e-12 10e-12 14e-12
-  alter cload1 = $load
+set level = lev800m
+set state = hold
+foreach load 1 2 3 4 5 6
+  if $load = 1
+    set loadname = c4p
+    alter cload1 = 4e-12
+  end
+  if $load = 2
+    set loadname = c10p
+    alter cload1 = 10e-12
+  end
+  if $load = 3
+    set loadname = c14p
+    alter cload1 = 14e-12
+  end
+  if $load = 4
+    set loadname = sh_track
+    alter cload1 = 1e-15
+    alter vshtrk dc = $&vsupply
+    alter vshhld dc = 0
+  end
+  if $load = 5
+    set loadname = sh_hold
+  end
+  if $load = 6
+    set loadname = sh_out
+    alter vshoen dc = $&vsupply
+  end
   ac dec 20 1e-3 1e9
   let loop_db = db(-v(out1) / v(fb1))
   let loop_deg = 180 / pi * cph(-v(out1) / v(fb1))
+  let ugf = -1
+  let phase_ugf = 1e9
+  let phase_low = 1e9
   meas ac ugf when loop_db=0
   meas ac phase_ugf find loop_deg at=ugf
   meas ac phase_low find loop_deg at=1e-3
-  let pm = 180 + phase_ugf - phase_low
-  if pm_800m_hold < 0
-    let pm_800m_hold = pm
+  if ugf > 0 & phase_ugf < 1e8 & phase_low < 1e8
+    let pm = 180 + phase_ugf - phase_low
+    echo "$level $state $loadname $&pm" >> buffer_ac.dat
+  else
+    echo "$level $state $loadname failed" >> buffer_ac.dat
   end
-  if pm < pm_800m_hold
-    let pm_800m_hold = pm
-  end
+  alter vshtrk dc = 0
+  alter vshhld dc = $&vsupply
+  alter vshoen dc = 0
 end
 let stage_db = db(v(xloop.stage1) / v(fb1))
 meas ac a1_low find stage_db at=1e-3
@@ -369,23 +576,7 @@ if a1_low < a1_800m_db
   let a1_800m_db = a1_low
 end
 
-* worst cases
-let pm_deg = pm_12m_track
-if pm_12m_hold < pm_deg
-  let pm_deg = pm_12m_hold
-end
-if pm_400m_track < pm_deg
-  let pm_deg = pm_400m_track
-end
-if pm_400m_hold < pm_deg
-  let pm_deg = pm_400m_hold
-end
-if pm_800m_track < pm_deg
-  let pm_deg = pm_800m_track
-end
-if pm_800m_hold < pm_deg
-  let pm_deg = pm_800m_hold
-end
+* worst cases; the least phase margin is taken from buffer_ac.dat by redacmeas.buffer_ac
 let a1_min_db = a1_12m_db
 if a1_400m_db < a1_min_db
   let a1_min_db = a1_400m_db
@@ -430,13 +621,6 @@ if t_fall_us > t_settle_us
 end
 
 * figures
-echo "pm_deg = $&pm_deg"
-echo "pm_12m_track = $&pm_12m_track"
-echo "pm_12m_hold = $&pm_12m_hold"
-echo "pm_400m_track = $&pm_400m_track"
-echo "pm_400m_hold = $&pm_400m_hold"
-echo "pm_800m_track = $&pm_800m_track"
-echo "pm_800m_hold = $&pm_800m_hold"
 echo "ugf_mhz = $&ugf_mhz"
 echo "ugf_12m_mhz = $&ugf_12m_mhz"
 echo "dc_gain_db = $&dc_gain_db"

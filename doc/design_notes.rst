@@ -17,8 +17,8 @@ corner named, on the schematic.
    needs about 50 um of width for 400 Ohm, which leaks nanoamperes at ff_hot.
    Both sides were made bootstrapped thin NMOS stacks with their bodies on
    VSSA. The high-side boost capacitor sits on VREF and the low-side one on
-   VSSA, so both see about 0.92 VDDA of gate drive and their on-resistances
-   track across corners.
+   VSSA, so both see nearly all of VDDA as gate drive and their on-resistances
+   track across corners (see 1.13 for the capacitor size).
 
 1.2 PRER gate stress
    Bootstrapping PRER from VREF put 2.64 V across a thin gate when NRC started
@@ -53,6 +53,56 @@ corner named, on the schematic.
    0 V measuring source, so the driver bench uses gear integration and 0.2 us
    averages. tau read 43 us at ss_cold because the test step was shorter than
    the crossing time; the step is now 30 us.
+
+1.9 Wiring on the boosted nets
+   The first placement sent every net to metal4 spines at the far right and put
+   20 to 67 fF on gate_high, top_high and bot_high against the 2 fF estimate.
+   The boost fell and R_H rose by 1 kOhm (R_H - R_L 678 Ohm at tt). A column for
+   each bootstrapped cell with its capacitor below it and local spines brings
+   these nets to 8 to 24 fF. About 45 Ohm of R_H at ss_cold follows each fF on
+   gate_high.
+
+1.10 Break-before-make gap of 1.97 ns on the extracted driver
+   The thick-oxide PMOS of the high-side sense charged 12 to 16 fF of off_high
+   with 0.5 V of overdrive at ss_cold, and four stages followed the sense.
+   Shorter wires alone left 1.3 ns. The sense is now an lvt cascode with its
+   gate at VDDA feeding a thin inverter, and it gates the final control NAND of
+   the other side, one stage before the gate. The extracted gap is 0.47, 0.76
+   and 0.34 ns at tt, ss_cold and ff_hot with no overlap.
+
+1.11 Cascode nodes above the supply
+   The nodes between the gate-discharge cascodes and their pull-downs floated
+   to 4 to 5.7 V when the boosted gate rose (device voltage run, 8.4). hvt
+   keepers to VDDA, gated by the sense so that they act only once the gate is
+   up, hold them at 2.0 to 2.1 V at ff_hot. A first keeper gated by the enable
+   charged gate_low through the cascode and gave 0.21 ns of overlap at tt. The
+   restorer and keepers use L = 1 um, because an hvt device at L = 0.5 um drew
+   18 nA at ss_cold (see 3.5).
+
+1.12 PRER release step
+   The opening switch xs2_ref drew 0.78 fC from NRC at tt and 0.98 fC at
+   ff_hot, the bottom-plate switch a further 0.26 to 0.53 fC, and the extracted
+   wiring about 0.45 fC, which left 51 to 74 uV on the extracted driver. A first
+   dummy, an NMOS with both diffusions on NRC, took the charge back but raised
+   the leakage into NRC at ff_hot to 130 pA, because its junctions sat on NRC
+   and the extractor counted the whole NRC diffusion on it a second time (its
+   source and drain share a net). The dummy is now a 1.1/0.18 um PMOS capacitor
+   with its gate on NRC and its diffusions and n-well on the late enable, sized
+   on the extraction. The extracted residue is 5.9, 7.2 and 1.6 uV at tt,
+   ss_cold and ff_hot, and the leakage at ff_hot 60.4 pA. On the schematic,
+   which lacks the coupling of the NRC route, the residue reads 12 to 33 uV.
+
+1.13 Difference of the on-resistances at the lowest supply
+   The high-side stack sits at VREF, so body effect raises its threshold by
+   about 0.14 V over the low side, and it loses a growing share of its
+   overdrive as VDDA falls. With 10 x 10 um boost capacitors and stacks of 1.27
+   and 1.05 um the extracted R_H - R_L was +496 Ohm at ss, 1.62 V and -40 C with
+   the passives low, and -24 Ohm at ff, 1.98 V and 125 C with the passives
+   high. The width ratio alone could not centre both (1.41 um gave +227 and
+   -220 Ohm). Boost capacitors of 14 x 14 um raise the drive of both sides and
+   shrink the spread, and a 1.29 um high side centres it: -46, +60 and -111 Ohm
+   at tt, ss_cold and ff_hot, and -65 to +110 Ohm at the crossings. The VREF
+   step behind its 50 Ohm source grows by about 1.5 mV.
 
 2 Comparator
 ------------
@@ -209,3 +259,90 @@ corner named, on the schematic.
    buffer reads 7.1 to 7.6 fF, against the 4 fF bound of the architecture. The first
    conversion after a full-scale step is off by up to 353 uV at ff_hot. This
    stays listed in the pending list.
+
+7 Sequencer and search
+----------------------
+
+7.1 Biased word arithmetic
+   The second-order term used ln2 as 177/256 and a truncated quotient in
+   sixteenths of a half clock, about +0.05 half clock on average, which once
+   rounded the word at tt up by one. The term is now formed one bit a clock
+   in redac_word.sv with ln2 to 16 bits and a quotient rounded to 2^-10 half
+   clock. ``tests/logic/word_tb.sv`` compares every threshold from 2048 to
+   6143 with differences of both signs up to 4095 (96,764 words) with the exact
+   formula, and the old arithmetic fails 40,776 of them.
+
+7.2 Frame overflow at long words
+   A word above about 4,450 half clocks left less hold than the settling of the
+   output, and above 4,797 the frame counter wrapped and the frame doubled. A
+   frame now stretches until its hold has lasted MIN_HOLD = 1,000 clocks, so the
+   update rate falls below 4 kS/s only for such words (325 us at 6143). The
+   smoke test loads 2048 and 6143 and checks the bit lengths, the hold and the
+   frame period.
+
+7.3 Search against the simulator's step
+   A conversion run at tt with reltol 1e-4 and one with 1e-5 (same netlists,
+   schematic with the extracted network) found the same word, 3312, with order
+   A at 3601 and 3599 and order B at 3039 and 3040. The mid-scale DNL read
+   0.124 and 0.092 LSB, and the no-delay DNL 1.82 and 1.79 LSB, so the CI
+   runs stay at 1e-4 and the remaining 0.03 LSB is numerical. A dummy of half
+   the channel of the Ccal switch, gated by the opposite phase, cut the charge
+   that CSMP injects at tt from -363 and -229 uV to -102 and -11 uV (common
+   modes 0.3 and 0.5 V), but its channel stays on while Ccal holds and raised
+   the Ccal droop at ff_hot from 0.7 to 91 uV in 40 us, so it was not kept.
+
+8 Benches
+---------
+
+8.1 PRER residue read while the switch was closed
+   The residue row read NRC 0.1 ns into the PRER edge. It is now read 200 ns
+   after PRER falls, the start of the low bit of trial L, and the bench prints
+   no figure unless the pin is low and NRC is still for the next 200 ns. On
+   the schematic it reads 23.9 to 57.5 uV over the corners, against 0.1 uV
+   before the release.
+
+8.2 Leakage into NRC at one BOUT level
+   leak_nrc held BOUT at 0.4 V. It now takes every pair of NRC and BOUT at
+   12.5 mV, 0.4 V and 0.787 V. At ff_hot the worst is 57.8 pA, with NRC at
+   0.787 V and BOUT at 12.5 mV, against 40.6 pA before.
+
+8.3 Power-down and wake-up benches that could pass without their event
+   pdown now enters power-down after two conversions of code 1008 and prints
+   no figure unless OUT was above 0.7 V before it. The wake-up measurement
+   fails unless OUT stayed within 4 LSB of VSSA for the 10 us before the warm
+   wake-up and then moved.
+
+8.4 Device voltages
+   benches/stress.sp runs a cold wake-up, a frame, a power-down and a warm
+   wake-up, and redacmeas/stress.py reads the largest gate-source, gate-drain
+   and drain-source voltage and body forward bias of every device of the
+   driver and the sample-hold. No rating for 1.8 V devices is in the kit files
+   on this machine, so the line used is the highest supply, 1.98 V. On the
+   schematic at ff_hot the gate-discharge cascode nodes of the driver
+   (casc_high, casc_low) floated to 4.0 V with 1 fF of wiring and 5.7 V
+   without, so xgd_high and xgd_low saw up to 4 V across drain and source. The
+   middle nodes of the 20 um PMOS stack of the well delay in the sample-hold
+   were driven by the solver to -106 V for a few points at a falling edge of
+   HLD, which is a numerical excursion of a node of almost no capacitance, and
+   up to 0.67 V above VDDA at the rising edge, where the gate charge of the
+   long devices lifts them until their junctions conduct.
+
+9 Drawn core
+------------
+
+9.1 tau1 at ss_cold after extraction
+   With segments tuned on the schematic (112 um) the extracted tau1 at ss_cold
+   was 16.6 ns, over Tdel/5. Shrinking the MIM unit from 31 to 30 um, the
+   generator's largest, had needed longer segments, and tau1 grows with the
+   square of the length. The segments are tuned to the extracted network
+   (107.3 um), which gives tau0 25.0 us at tt with the driver and tau1 15.3 ns
+   at ss_cold. The schematic alone now reads tau0 23.8 us. Magic adds about
+   79 fF per MIM unit between metal4 and metal3, 1.4 pF on NRC in all, which
+   the kit's MIM model probably includes already. It is left as extracted.
+
+9.2 tau1 at the crossing with res and cap high at 125 C
+   With fast devices, res and cap high and 125 C the extracted tau1 is 16.7 ns,
+   so Tdel of 8 clocks was 4.8 tau1. The sequencer now loads 9 clocks (90 ns)
+   at reset, which gives at least 5.38 tau1 over the corners and crossings and
+   costs 0.04 % more of the uniform gain loss. The network row is stated as
+   Tdel over tau1.

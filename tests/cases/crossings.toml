@@ -82,8 +82,10 @@ name = "sh"
 deck = "benches/sh.sp"
 
 [[bench]]
-name = "buffer_ac"
-deck = "benches/buffer_ac.sp"
+name    = "buffer_ac"
+deck    = "benches/buffer_ac.sp"
+post    = "python3 -m redacmeas.buffer_ac $SIGNOFF_DIR/buffer_ac.dat"
+minutes = 20
 
 [[bench]]
 name = "startup"
