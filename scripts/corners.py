@@ -9,6 +9,7 @@ import csv
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -61,9 +62,11 @@ def main(argv):
     parser.add_argument("--csv", default="doc/results/corners.csv")
     args = parser.parse_args(argv)
 
+    # The corners run side by side, each with its samples
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        results = list(pool.map(lambda corner: run_corner(corner, args.samples, Path(args.out) / corner), CORNERS))
     rows = []
-    for corner in CORNERS:
-        result = run_corner(corner, args.samples, Path(args.out) / corner)
+    for corner, result in zip(CORNERS, results):
         if result.returncode != 0:
             print(result.stdout[-2000:], result.stderr[-2000:], sep="\n")
         rows += list(records(corner, args.samples, Path(args.out) / corner))
