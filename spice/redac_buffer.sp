@@ -14,20 +14,19 @@ xpdi2n power_down power_up   VSSA      VSSA sky130_fd_pr__nfet_01v8     w=0.42 l
 * IBP diode, 1 uA into redac_bias; 4/2 um unit in weak to moderate inversion
 xbp0   IBP        IBP        VDDA      VDDA sky130_fd_pr__pfet_01v8     w=4    l=2   ad=1.16 as=1.16 pd=8.6  ps=8.6
 
-* sink bias, 1 uA; diode is two fifths of a sink
+* sink bias, 1 uA; diode is one third of a sink
 xbn0p  bias_n     IBP        VDDA      VDDA sky130_fd_pr__pfet_01v8     w=4    l=2   ad=1.16 as=1.16 pd=8.6  ps=8.6
-xbn0   bias_n     bias_n     bias_n_s  VSSA sky130_fd_pr__nfet_01v8     w=8    l=4   ad=2.32 as=2.32 pd=16.6 ps=16.6
+xbn0   bias_n     bias_n     bias_n_s  VSSA sky130_fd_pr__nfet_01v8     w=4    l=2   ad=1.16 as=1.16 pd=8.6  ps=8.6
 * switch at the sink's current density, so the drops match
 xbn0s  bias_n_s   power_up   VSSA      VSSA sky130_fd_pr__nfet_01v8     w=1.33 l=0.5 ad=0.39 as=0.39 pd=3.3  ps=3.3
 
 * NMOS cascode bias, 1 uA
 * The diode is half a cascode at half its current, so the fold nodes sit at
-* 1 uA times the resistor, which follows kT/q as the sinks' saturation does.
-* 220 um, about 0.73 of the core resistor in redac_bias, leaves the input pair
-* 0.15 V of drain-source voltage at 12.5 mV at ff_hot.
+* 1 uA times the resistor. The resistor has the length of the core resistor in
+* redac_bias, so the fold voltage follows kT/q, as the sinks' saturation does.
 xbc0p  cascode_n  IBP        VDDA      VDDA sky130_fd_pr__pfet_01v8     w=4    l=2   ad=1.16 as=1.16 pd=8.6  ps=8.6
 xbc0   cascode_n  cascode_n  casn_r    VSSA sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.6  ps=8.6
-xrf    casn_r     casn_s     VSSA           sky130_fd_pr__res_high_po   w=0.69 l=220
+xrf    casn_r     casn_s     VSSA           sky130_fd_pr__res_high_po   w=0.69 l=300
 * branch switches, 1/0.5 um, a few mV at 1 uA
 xbc0s  casn_s     power_up   VSSA      VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29 as=0.29 pd=2.6  ps=2.6
 
@@ -88,18 +87,13 @@ xwi1p  well_low   well_high  VDDA      VDDA sky130_fd_pr__pfet_01v8     w=0.42 l
 xwi1n  well_low   well_high  VSSA      VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4  ps=1.4
 
 * ---- Input exchange ------------------------------------------------------------
-* One NMOS row in an isolated p-well: FB, gate_b, gbm, BIN, gate_a, gam, FB. BIN
-* and gate_a are single diffusions, each shared by two gates, so that in hold two
-* junctions and two off channels leak into the held node, all at the offset
-* voltage. The two switches that are off in hold are each a pair in series, as a
-* minimum device with a low threshold draw leaks up to 1.3 pA/mV at code 16 at
-* ff_hot.
+* One NMOS row in an isolated p-well: FB, gate_b, BIN, gate_a, FB. BIN and gate_a
+* are single diffusions, each shared by two gates, so that in hold two junctions
+* and two off channels leak into the held node, all at the offset voltage.
 xgbf   gate_b     crossed    FB        input_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0     as=0.12 pd=0    ps=1.4
-xgbb   gate_b     straight   gbm       input_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12 pd=1.4  ps=1.4
-xgbm   gbm        straight   BIN       input_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0     as=0.12 pd=0    ps=1.4
+xgbb   gate_b     straight   BIN       input_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12 pd=1.4  ps=1.4
 xgab   gate_a     crossed    BIN       input_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0    pd=1.4  ps=0
-xgaf   gate_a     straight   gam       input_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0     as=0.12 pd=0    ps=1.4
-xgam   gam        straight   FB        input_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0     as=0.12 pd=0    ps=1.4
+xgaf   gate_a     straight   FB        input_well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0     as=0.12 pd=0    ps=1.4
 
 * The well sits on FB, so that the held node's junctions see only the offset and
 * add no capacitance to BIN at the end of track. For about 2 us after XCH falls it
@@ -118,42 +112,39 @@ xddn   VSSA       VDDA       sky130_fd_pr__model__parasitic__diode_ps2dn area=15
 xtail1 tail       IBP        VDDA      VDDA sky130_fd_pr__pfet_01v8     w=4    l=2   ad=1.16 as=1.16 pd=8.6  ps=8.6
 xtail2 tail       IBP        VDDA      VDDA sky130_fd_pr__pfet_01v8     w=4    l=2   ad=1.16 as=1.16 pd=8.6  ps=8.6
 
-* Input pair, one n-well on the tail. 16/3 um sets most of the random offset,
-* which the held node sees in hold: the buffer has about 2.7 mV sigma at tt, where
-* 4/0.5 um gave 11 mV.
-* The well follows the gates, so the large gate area adds little charge at BIN,
-* and L 3 um raises the gate-source voltage enough for 12.5 mV at ff_hot.
-xina   fold_a     gate_a     tail      tail sky130_fd_pr__pfet_01v8_lvt w=16   l=3   ad=4.64 as=4.64 pd=32.6 ps=32.6
-xinb   fold_b     gate_b     tail      tail sky130_fd_pr__pfet_01v8_lvt w=16   l=3   ad=4.64 as=4.64 pd=32.6 ps=32.6
+* Input pair, wells on VDDA. The body effect raises the gate-source voltage at
+* low input, which leaves room for the pair and the sinks at 12.5 mV at ff_hot.
+* 4/0.5 um keeps the gate-body charge at BIN near 3 fF.
+xina   fold_a     gate_a     tail      VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.6  ps=8.6
+xinb   fold_b     gate_b     tail      VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.6  ps=8.6
 
-* Folding sinks, 2.5 uA each, more than the tail, so neither cascode branch cuts
-* off while the pair slews. 20/4 um for matching; the lower current keeps their
-* gm, and with it their share of the offset, down.
-xsinka fold_a     bias_n     sink_a    VSSA sky130_fd_pr__nfet_01v8     w=20   l=4   ad=5.8  as=5.8  pd=40.6 ps=40.6
-xsinkb fold_b     bias_n     sink_b    VSSA sky130_fd_pr__nfet_01v8     w=20   l=4   ad=5.8  as=5.8  pd=40.6 ps=40.6
-* switches 4/0.5 um, about 2 mV at 2.5 uA
+* Folding sinks, 3 uA each, more than the tail, so neither cascode branch cuts
+* off while the pair slews
+xsinka fold_a     bias_n     sink_a    VSSA sky130_fd_pr__nfet_01v8     w=12   l=2   ad=3.48 as=3.48 pd=24.6 ps=24.6
+xsinkb fold_b     bias_n     sink_b    VSSA sky130_fd_pr__nfet_01v8     w=12   l=2   ad=3.48 as=3.48 pd=24.6 ps=24.6
+* switches 4/0.5 um, about 2 mV at 3 uA
 xswa   sink_a     power_up   VSSA      VSSA sky130_fd_pr__nfet_01v8     w=4    l=0.5 ad=1.16 as=1.16 pd=8.6  ps=8.6
 xswb   sink_b     power_up   VSSA      VSSA sky130_fd_pr__nfet_01v8     w=4    l=0.5 ad=1.16 as=1.16 pd=8.6  ps=8.6
 
-* NMOS cascodes, 1.5 uA; L 4 um for output resistance
+* NMOS cascodes, 2 uA; L 4 um for output resistance
 xcasna drain_a    cascode_n  fold_a    VSSA sky130_fd_pr__nfet_01v8     w=8    l=4   ad=2.32 as=2.32 pd=16.6 ps=16.6
 xcasnb drain_b    cascode_n  fold_b    VSSA sky130_fd_pr__nfet_01v8     w=8    l=4   ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * Branch exchange above the NMOS cascodes, so that the cascodes are exchanged
 * with the pair and the sinks. Each switch is in series with a cascode output and
-* carries 1.5 uA; 1/0.15 um drops a few mV.
+* carries 2 uA; 1/0.15 um drops a few mV.
 xdam   drain_a    straight   mirror    VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xdbs   drain_b    straight   stage1    VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xdas   drain_a    crossed    stage1    VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xdbm   drain_b    crossed    mirror    VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* PMOS cascode mirror load, 1.5 uA a side; 12/3 um, small enough to keep the
-* mirror pole high
-xtopa  top_a      mirror     VDDA      VDDA sky130_fd_pr__pfet_01v8     w=12   l=3   ad=3.48 as=3.48 pd=24.6 ps=24.6
-xtopb  top_b      mirror     VDDA      VDDA sky130_fd_pr__pfet_01v8     w=12   l=3   ad=3.48 as=3.48 pd=24.6 ps=24.6
+* PMOS cascode mirror load, 2 uA a side; 8/2 um, long enough to hold its share
+* of the offset down, short enough to keep the mirror pole high
+xtopa  top_a      mirror     VDDA      VDDA sky130_fd_pr__pfet_01v8     w=8    l=2   ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtopb  top_b      mirror     VDDA      VDDA sky130_fd_pr__pfet_01v8     w=8    l=2   ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * Mirror exchange. Top a is the diode when straight and feeds the stage when
-* crossed. 1/0.15 um, a few mV at 1.5 uA.
+* crossed. 1/0.15 um, a few mV at 2 uA.
 xtam   top_a      crossed    pcas_m    VDDA sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xtbs   top_b      crossed    pcas_s    VDDA sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xtas   top_a      straight   pcas_s    VDDA sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -172,12 +163,11 @@ xoutp  OUT        IBP        out_s     VDDA sky130_fd_pr__pfet_01v8     w=4    l
 * 40/0.5 um: weak inversion, so 12.5 mV at OUT costs little gate swing
 xoutn  OUT        stage1     VSSA      VSSA sky130_fd_pr__nfet_01v8     w=5    l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 m=8
 
-* Miller capacitor about 1.4 pF, 26 um square; 22 um left 47 deg into 14 pF at
-* 0.8 V at ss_cold once the mirror grew for matching. The 37 kOhm zero resistor
-* puts the zero near the output pole into 14 pF, which buys back phase and
-* shortens the step.
+* Miller capacitor about 1.1 pF, 22 um square. The 37 kOhm zero resistor puts
+* the zero near the output pole into 14 pF, which buys back the phase of the
+* smaller capacitor and shortens the step.
 xrz    stage1     comp       VSSA           sky130_fd_pr__res_high_po   w=0.69 l=80
-xcc    comp       OUT                       sky130_fd_pr__cap_mim_m3_1  w=26   l=26
+xcc    comp       OUT                       sky130_fd_pr__cap_mim_m3_1  w=22   l=22
 
 * ---- Power-down clamps -------------------------------------------------------
 * minimum-current clamps, L 0.5 um for low leakage while off
@@ -199,8 +189,6 @@ cw7  bias_n     VSSA 3f
 cw8  OUT        VSSA 10f
 cw9  gate_a     VSSA 0.5f
 cw10 gate_b     VSSA 0.3f
-cw18 gbm        VSSA 0.2f
-cw19 gam        VSSA 0.2f
 cw11 drain_a    VSSA 2f
 cw12 drain_b    VSSA 2f
 cw13 pcas_m     VSSA 2f

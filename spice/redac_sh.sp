@@ -119,17 +119,13 @@ xsan   NRC   tc    mt    VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.121
 xsap   NRC   tcb   mt    VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, passes the top of the range
 xtie   mt    tie   BOUT  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds mt at BOUT against leakage
 
-* BIN and Ch switches, one NMOS row in pwo: mt, BIN, Ch, chm, BOUT
+* BIN and Ch switches, one NMOS row in pwo: mt, BIN, Ch, BOUT
 * NMOS only, and BIN and Ch each a single diffusion shared by two gates, so that
 * two junctions leak into the hold node. With the well on BOUT there is no body
 * effect at 0.8 V; in the first 1.2 us of a rising track the row is slower.
-* The Ch switch is two devices in series. A minimum device with a low threshold
-* draw leaks up to 1.3 pA/mV into Ch at code 16 at ff_hot, and its partner in
-* series holds that down.
 xsbn   mt    tc    BIN   pwo  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charge sharing with NRC, carries the BIN diffusion
 xs3    BIN   s3    ch    pwo  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0      as=0      pd=0    ps=0    $ minimum, both diffusions shared with xsbn and xs2n
-xs2n   ch    tb    chm   pwo  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least injection onto Ch, carries the Ch and chm diffusions
-xs2m   chm   tb    BOUT  pwo  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0      as=0.1218 pd=0    ps=1.42 $ minimum, series partner, carries the BOUT diffusion
+xs2n   ch    tb    BOUT  pwo  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least injection onto Ch, carries the Ch diffusion
 
 * Output switch, transmission gate from BOUT and series resistor to OUT. Plain
 * wells: a well on BOUT would forward-bias the OUT-side junctions while BOUT slews
@@ -143,13 +139,10 @@ xop    BOUT  oeb   ox    VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 
 xro    ox    OUT   VSSA sky130_fd_pr__res_high_po w=0.69 l=108 $ 50 kOhm, 0.6 us with 10 pF at tt
 
 * Hold capacitor
-* 8 pF. In hold the held node sits at the buffer offset against its wells and the
-* far sides of its off switches, about 0.5 pA/mV at ff_hot for the four junctions
-* alone, so 8 pF keeps a 3 mV offset under 78 uV in a 245 us hold.
+* 4 pF: with 2 mV of buffer offset the hold node leaks about 1 pA at ff_hot, under
+* 78 uV in a 245 us hold
 xch1   ch    VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF unit as in the network array
 xch2   ch    VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF unit as in the network array
-xch3   ch    VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF unit as in the network array
-xch4   ch    VSSA sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF unit as in the network array
 
 * Power-down discharge of BOUT; OUT, mt, BIN, Ch and NRC follow through the closed switches
 xdis   BOUT  pdi   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ clears BOUT and OUT, and NRC through the switches, within a few us
@@ -161,7 +154,6 @@ xdis   BOUT  pdi   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 
 cwmt   mt    VSSA 0.5f
 cwbin  BIN   VSSA 1f
 cwch   ch    VSSA 2f
-cwchm  chm   VSSA 0.5f
 cwpw   pwo   VSSA 1f
 cwtc   tc    VSSA 1f
 cwtcb  tcb   VSSA 1f
