@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from redacmeas.waves import WaveError, print_figures
+from redacmeas.waves import WaveError, command
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = {"xdriver": "spice/redac_driver.sp", "xsh": "spice/redac_sh.sp"}
@@ -181,15 +181,7 @@ def figures(path):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m redacmeas.stress FILE", file=sys.stderr)
-        return 2
-    try:
-        print_figures(figures(argv[0]))
-    except (WaveError, ValueError) as error:
-        print(f"stress: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command("stress", figures, argv)
 
 
 if __name__ == "__main__":

@@ -37,11 +37,12 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--benches", nargs="+", default=BENCHES)
+    parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--csv", default="doc/results/crossings.csv")
     args = parser.parse_args(argv)
 
-    jobs = [(corner, bench) for corner in CORNERS for bench in args.benches]
+    jobs = [(corner, bench) for corner in args.corners for bench in args.benches]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: run(*job, args.out), jobs))
     rows = [row for result in results for row in result]
