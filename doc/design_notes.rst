@@ -346,3 +346,83 @@ corner named, on the schematic.
    at reset, which gives at least 5.38 tau1 over the corners and crossings and
    costs 0.04 % more of the uniform gain loss. The network row is stated as
    Tdel over tau1.
+
+10 Buffer offset
+----------------
+
+The track offset of the buffer sets two limits: code 16 needs the track output
+to reach 12.5 mV plus the offset, and in hold every junction and off switch on
+the held node sits at the offset, so the droop grows with it. Three attempts
+were made, each judged with mismatch samples. The offset sigma comes from 30
+draws of the buffer and bias alone, drawn as the sign-off draws them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 18 36
+
+   * - Attempt
+     - Change
+     - Offset sigma at tt
+     - Result
+   * - 0
+     - First whole circuit: 4/0.5 um lvt pair
+     - 10.9 mV (worst -25.4 mV)
+     - Droop 137 to 3294 uV at ff_hot over eight samples; code 16 at 16.9 to 17.5 mV in one sample of five at every corner
+   * - 1
+     - Pair 16/3 um lvt in its own n-well on the tail, sinks 20/4 um at 2.5 uA, mirror 12/3 um, fold resistor 300 to 220 um
+     - 3.24 mV (worst -6.55 mV)
+     - conv at tt, five samples: code 16 at 12.46 to 12.57 mV, end-point deviation at most 0.19 LSB. sh at ff_hot, nominal and two samples: droop 20 to 123 uV, step error 355 to 392 uV
+   * - 2
+     - Attempt 1 with Ch raised from 4 to 8 pF, the off switches on the held node stacked in pairs, and 28 kOhm mirror source resistors
+     - 2.70 mV
+     - sh at ff_hot, eight samples: droop 23 to 293 uV (two over 78 uV, at hold offsets of +3.95 and +4.72 mV), OUT excursion 35 to 350 uV (two over 195 uV), step error 163 to 228 uV. Phase margin 46.9 deg at ss_cold into 14 pF
+   * - 3
+     - Attempt 2 with the Miller capacitor 22 to 26 um (1.4 pF)
+     - 2.70 mV
+     - Phase margin 61 to 72 deg. conv sample 1 put code 16 at 0.85 mV at tt and 2.2 mV at ff_hot (7.4 and 6.4 LSB)
+
+10.1 Output held at the floor with mirror source resistors
+   The 28 kOhm source resistors of the top mirror took 40 mV of its headroom.
+   In the whole circuit one sample left the buffer at its output floor after
+   the search, although the buffer alone reached 12.5 mV for 30 draws. Without
+   the resistors (attempt 3 otherwise unchanged) the same sample read code 16
+   at 12.41 mV and the end-point deviation of samples 1 and 2 at tt was at most
+   0.18 LSB. Leaving out the stacked input switches as well gave 7.2 to 7.5 LSB
+   on both samples. With that buffer the sh bench at ff_hot read a droop of 5.3
+   to 409 uV over eight samples (four over 78 uV), an OUT excursion of 36 to
+   614 uV and a step error of 135 to 254 uV.
+
+10.2 Attempts that fail at ss_cold
+   The warm wake-up at ss_cold, which the attempts had not run, settled in 496
+   us with OUT at 824.7 mV instead of 784 mV. Separate runs put the two causes
+   in two blocks: the attempt's buffer with the first sample-hold gave the right
+   level but 498 us, and the first buffer with the first sample-hold gave 251.9
+   us at 784.0 mV. A run of the attempt's buffer at the crossing of ss, 1.62 V,
+   -40 C with the passives low gave 46.7 deg of margin and a step error of
+   156 mV. The buffer and the sample-hold in the tree are therefore the first
+   whole circuit's, and the rows that the offset decides stand in the pending
+   list with the records above.
+
+10.3 Held node leakage per mV of offset
+   The held node leaks about 1.5 to 1.8 pA per mV of hold offset at ff_hot: the
+   four junctions give about 0.5 pA/mV, and a minimum switch with a
+   low-threshold draw up to 1.3 pA/mV. With 8 pF the 78 uV line needs the
+   hold offset under about 1.5 mV, which no sizing inside the blocks reaches.
+   A guard follower of Ch, auto-zeroed in track against BOUT and driving the
+   wells, the T-switch tie and the middle nodes of the stacked switches in
+   hold, is estimated at 0.9 pA (27 uV at 8 pF) for about 1 uA. It needs a new
+   port between the sample-hold and the buffer, so it is an architecture change
+   and is not built.
+
+10.4 Loop-gain bench stalled at ff_hot
+   The transient of buffer_ac stopped at the first XCH edge at ff_hot with a
+   time step too small on the power-down net, which had 1 kOhm and almost no
+   capacitance. The control nets of the bench now carry 20 to 50 fF of pin and
+   route capacitance, and the margin reads 69.4 deg at ff_hot.
+
+10.5 Worst margin with the real loads
+   The worst phase margin is now picked in redacmeas/buffer_ac.py from one
+   line for each level, input state and load, and a missing, repeated or
+   garbled case fails. The loads are 4, 10 and 14 pF direct, Ch through its
+   switch in track, BOUT with the sample-hold wells alone in hold before OEN,
+   and 10 pF behind the output switch and its 50 kOhm after OEN.

@@ -117,3 +117,81 @@ a short run, and those that held are entered with their fix.
      - medium
      - Fixed in the sequencer. A requested search starts at the end of a frame with HLD and OEN kept on, so OUT holds the last code. READY falls during the search and rises after the next track.
      - ``tests/logic/seq_quick_tb.sv`` requests a search in operation and fails if READY stays high or HLD, OEN or TRK change during it.
+
+3 Review of the first whole circuit
+-----------------------------------
+
+The first whole circuit was reviewed in three parts: the architecture change
+that the plan did not have (the output switch OEN and the input exchange XCH),
+every netlist, bench and measurement, and the waveforms of the conversion
+bench at the three corners. The findings and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run that covers it
+   * - C1
+     - Hold droop follows the buffer's track offset: with eight mismatch samples at ff_hot the droop was 137 to 3294 uV against 78 uV, the OUT excursion up to 3301 uV and the first conversion after a step up to 639 uV.
+     - high
+     - Open after three attempts (design notes, 10). Less offset (sigma 10.9 to 2.7 mV), Ch of 8 pF and stacked held-node switches brought the droop to 23 to 293 uV over eight samples, two still over 78 uV, and the same attempts failed the warm wake-up at ss_cold, so the tree keeps the first design. The fix left is a guard drive that follows Ch, an architecture change that needs its own review and is not built.
+     - Project rows ``sh_droop``, ``sh_out_glitch_mismatch`` and ``sh_step_mismatch``, eight mismatch samples at ff_hot.
+   * - C2
+     - Code 16 clips for about one die in five: the track output must reach 12.5 mV plus the track offset. Sample 5 put code 16 at 16.9 to 17.5 mV at every corner (about 3 LSB of end-point INL).
+     - high
+     - Open after three attempts (design notes, 10). A 16/3 um pair in its own well, larger sinks and mirror cut the offset sigma to 2.7 mV and put code 16 within 0.19 LSB of the line on every sample at tt, but moved OUT at ss_cold (824.7 mV for code 1008) and slowed the warm wake-up there to 498 us, so the tree keeps the first design and the rows stand in the pending list.
+     - Locked row ``function_corners`` (five samples at tt) and project row ``function_corners_mismatch`` (five samples at ss_cold and ff_hot); ``make corners`` records every sample in ``doc/results/corners.csv``.
+   * - C3
+     - The PRER residue row read NRC 0.1 ns into the PRER edge, while the switch was still closed.
+     - high
+     - The row reads NRC 200 ns after PRER falls and prints nothing unless the pin is low and NRC is still. The release step (51 to 74 uV on the extracted driver) is taken back by a PMOS capacitor on NRC whose diffusions and well are on the late enable, which leaves 1.0 to 6.7 uV.
+     - Row ``driver_prer_residue`` on the extracted driver in ``signoff/redac_core.toml``.
+   * - C4
+     - buffer_ac kept the worst margin with a placeholder that a negative margin could equal, and used lumped loads.
+     - high
+     - The worst margin is picked in ``redacmeas/buffer_ac.py`` from one line for each level, input state and load, and a missing or garbled case fails. The loads are 4, 10 and 14 pF, Ch through its switch in track, BOUT with the wells alone in hold before OEN, and 10 pF behind the output switch and its 50 kOhm after OEN. The control nets carry pin capacitance, which ended a time-step failure at ff_hot.
+     - ``buffer_pm``; ``tests/test_buffer_ac.py``.
+   * - C5
+     - The search decisions depended on the time step: reltol 1e-5 found 3466 where 1e-4 found 3467.
+     - medium
+     - The word is rounded to nearest (C6). A run pair at tt with reltol 1e-4 and 1e-5 found the same word, 3312 (orders 3601/3599 and 3039/3040), and mid-scale DNL of 0.124 and 0.092 LSB, so CI stays at 1e-4. A dummy that reduced the Ccal injection three- to twentyfold raised the Ccal droop at ff_hot to 91 uV in 40 us and was dropped, so the injection itself is unchanged and listed.
+     - Recorded run pair (design notes, 7.3); listed in the pending list as ``search_injection``.
+   * - C6
+     - The word arithmetic was biased: ln2 as 177/256 and a truncated quotient.
+     - medium
+     - A sequential unit (redac_word.sv) with ln2 to 16 bits and a quotient rounded to 2^-10 half clock.
+     - ``tests/logic/word_tb.sv``: every threshold from 2048 to 6143 with differences of both signs, against the exact formula.
+   * - C7
+     - The wake-up time was 0 when OUT never left the band, and power-down was measured only from reset.
+     - medium
+     - Wake-up fails unless OUT stayed within 4 LSB of VSSA before the warm wake-up and then moved; pdown enters power-down after two conversions of code 1008 and checks that OUT was high.
+     - ``wakeup`` and ``pdown`` rows; ``tests/test_redacmeas.py``.
+   * - C8
+     - The conv measurement tests did not pin which conversion or which instant is read.
+     - medium
+     - A test record with a droop slope and first conversions 0.5 LSB off; reading the first of a pair or 100 us earlier fails it.
+     - ``tests/test_redacmeas.py::test_conv_reads_second_conversion_at_end_of_hold``.
+   * - C9
+     - leak_nrc held BOUT at 0.4 V, and missed the -57.8 pA case.
+     - medium
+     - Every pair of NRC and BOUT at 12.5 mV, 0.4 V and 0.787 V.
+     - Row ``leak_nrc`` at ff_hot.
+   * - C10
+     - Tdel margin: tau1 13.2 ns at ss_cold on the schematic, before extraction.
+     - medium
+     - The network is drawn with 30 um MIM units and 107.3 um segments tuned to the extracted tau0. Tdel after reset is raised from 8 to 9 clocks, because the crossing with res and cap high at ff and 125 C gives tau1 16.7 ns.
+     - Row ``rcnet_tdel_ratio`` (Tdel over tau1, at least 5) in ``signoff/redac_core.toml``; the ``core`` bench prints tau1 and the ratio; the crossings table in the design notes.
+   * - C11
+     - Bootstrapped gates over thin-oxide devices and forward-biased precharge wells were bounded by no row.
+     - medium
+     - A device-voltage run prints the largest terminal voltages and body forward bias of every device in the driver and the sample-hold. It found the gate-discharge cascode nodes of the driver floating to 4 to 5.7 V, and keepers to VDDA now hold them at 2.0 to 2.1 V.
+     - ``benches/stress.sp`` with ``redacmeas/stress.py`` at ff_hot, recorded in the design notes (8.4); listed as ``device_voltages`` while figures above the supply remain.
+   * - C12
+     - The search covered words up to 6143 but a frame held only about 4797, and the frame doubled above that.
+     - low
+     - A frame stretches until its hold has lasted 1,000 clocks.
+     - ``tests/logic/seq_quick_tb.sv`` loads 2048 and 6143 and checks bit lengths, hold and frame period.

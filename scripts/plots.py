@@ -34,7 +34,7 @@ def plot_conv(run, target):
     waves = load_wrdata(run / "spec/conv/tt/conv.dat", ["out", "mark", "done", "wake"])
     marks = rising_edges(waves["time"], waves["mark"], 0.5) * 1e3
     save_trace(waves["time"] * 1e3, waves["out"], "time (ms)",
-               "Cold wake-up, period search and conversions, tt, schematic",
+               "Cold wake-up, period search and conversions, tt, extracted core",
                target / "conv_tt.png", marks)
 
 
@@ -44,7 +44,7 @@ def plot_wakeup(run, target):
     time = (waves["time"] - wakes[-1]) * 1e6
     shown = time > -20
     save_trace(time[shown], waves["out"][shown], "time after PD falls (us)",
-               "Warm wake-up to code 1008, tt, schematic", target / "wakeup_tt.png")
+               "Warm wake-up to code 1008, tt, extracted core", target / "wakeup_tt.png")
 
 
 def main(argv):
