@@ -418,7 +418,8 @@ draws of the buffer and bias alone, drawn as the sign-off draws them.
    The transient of buffer_ac stopped at the first XCH edge at ff_hot with a
    time step too small on the power-down net, which had 1 kOhm and almost no
    capacitance. The control nets of the bench now carry 20 to 50 fF of pin and
-   route capacitance, and the margin reads 69.4 deg at ff_hot.
+   route capacitance, and the bench runs at every corner (63.8 deg at ff_hot
+   with the buffer in the tree).
 
 10.5 Worst margin with the real loads
    The worst phase margin is now picked in redacmeas/buffer_ac.py from one
