@@ -89,7 +89,7 @@ The make targets are listed in the following table.
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the path, prints `signoff/pending` and calls `make test`. The crossings of the ranges are run outside CI by `python3 scripts/crossings.py`, which writes `doc/results/crossings.csv`, and the device-voltage run by `signoff sim` on `benches/stress.sp` (design notes, 8.4).
 
-That `.ci/run` took 61 minutes of wall time and 368 CPU minutes on 8 cores, one ngspice thread a run, above the 30 minutes that CI aims at. Each whole-circuit conversion run (cold wake-up, search and twelve frames) took 10 to 13 CPU minutes with the extracted core, and the 18 of them (nominal and five samples at each corner) are most of the time; the sample-hold bench with eight samples and the loop-gain bench follow. `signoff/redac_core.toml` took about 4 minutes of it.
+That `.ci/run` took 61 minutes of wall time and 368 CPU minutes on 8 cores, one ngspice thread a run, above the 30 minutes that CI aims at. Each whole-circuit conversion run (cold wake-up, search and twelve frames) took 10 to 13 CPU minutes with the extracted core, and the 18 of them (nominal and five samples at each corner) are most of the time; the sample-hold bench with eight samples and the loop-gain bench follow. `signoff/redac_core.toml` took about 4 minutes of it, and `make core` alone in a fresh clone took 5.5 minutes and ended SIGNOFF PASS.
 
 ## 4 Layout of the sources
 
