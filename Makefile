@@ -50,12 +50,20 @@ logic-quick:
 	build/logic/word/word_tb | tee -a build/logic/run.log
 	@test "$$(grep -c '^PASS' build/logic/run.log)" = 3
 
+# The configurations run side by side, so that the short one fills the cores
+# that the long one leaves idle at its end. Each log is printed once both end.
 signoff: $(COSIM) layout
-	@for config in signoff/*.toml; do \
+	@mkdir -p build/logs; rm -f build/logs/signoff-*.log; pids=""; \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml|signoff/scratch*) continue;; esac; \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config > build/logs/signoff-$$name.log"; \
+	    ( start=$$(date +%s); signoff run $$config; status=$$?; \
+	      echo "signoff run $$config: $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status ) \
+	        > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/logs/signoff-*.log; exit $$status
 
 # ---- Drawn core ---------------------------------------------------------------
 layout:

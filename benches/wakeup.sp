@@ -20,6 +20,10 @@ cload out 0 10p
 * hold capacitor by several LSB per frame
 .options gmin=1e-15
 
+* Device bypass skips the model evaluation of every transistor whose terminals
+* have not moved, which is most of them between the sequencer's edges
+.options bypass=1
+
 .tran 1e-6 5e-3 0 0.5e-6
 .control
 set num_threads=1
