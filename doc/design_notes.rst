@@ -291,6 +291,57 @@ corner named, on the schematic.
    modes 0.3 and 0.5 V), but its channel stays on while Ccal holds and raised
    the Ccal droop at ff_hot from 0.7 to 91 uV in 40 us, so it was not kept.
 
+7.4 Step control on the drawn core
+   With the extracted driver and network a conversion run took 10 to 18 CPU
+   minutes when eight ran side by side, and each edge of the sequencer cost
+   about 200 time points. Four runs of conv at tt, nominal devices, on the
+   same netlists gave the following (run times with two to seven other
+   simulations on the machine).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step control
+        - Word
+        - Mid DNL (LSB)
+        - No-delay DNL (LSB)
+        - INL of four codes (LSB)
+        - Run time (min)
+      * - reltol 1e-4
+        - 3471
+        - 0.167
+        - 1.646
+        - 0.117
+        - 9.0
+      * - reltol 1e-4, bypass
+        - 3472
+        - 0.046
+        - 1.843
+        - 0.061
+        - 6.7
+      * - reltol 1e-5
+        - 3472
+        - 0.036
+        - 1.847
+        - 0.053
+        - 23.4
+      * - reltol 1e-5, bypass
+        - 3472
+        - 0.035
+        - 1.847
+        - 0.054
+        - 17.2
+
+   Device bypass at reltol 1e-4 lands on the word of the tighter runs and
+   within 0.01 LSB of their DNL, where reltol 1e-4 alone is one half clock
+   off, so conv and wakeup run with bypass. A larger charge tolerance
+   (chgtol 1e-13) halved the time points but moved the mid-scale DNL to 1.7
+   and 3.6 LSB, because the 7 fF at BIN and the comparator nodes need it, and
+   was not kept. Slower control edges (1 ns) and KLU did not shorten the
+   runs. The sample-hold bench now caps its step at 50 ns in place of 10 ns,
+   which moves its figures at ff_hot by at most 13 uV (step error 337 to
+   346 uV against its 390 uV line) and runs in a quarter of the time.
+
 8 Benches
 ---------
 

@@ -158,8 +158,8 @@ bench at the three corners. The findings and their cover are listed below.
    * - C5
      - The search decisions depended on the time step: reltol 1e-5 found 3466 where 1e-4 found 3467.
      - medium
-     - The word is rounded to nearest (C6). A run pair at tt with reltol 1e-4 and 1e-5 found the same word, 3312 (orders 3601/3599 and 3039/3040), and mid-scale DNL of 0.124 and 0.092 LSB, so CI stays at 1e-4. A dummy that reduced the Ccal injection three- to twentyfold raised the Ccal droop at ff_hot to 91 uV in 40 us and was dropped, so the injection itself is unchanged and listed.
-     - Recorded run pair (design notes, 7.3); listed in the pending list as ``search_injection``.
+     - The word is rounded to nearest (C6). A run pair at tt with reltol 1e-4 and 1e-5 found the same word, 3312 (orders 3601/3599 and 3039/3040), and mid-scale DNL of 0.124 and 0.092 LSB, so CI stayed at 1e-4. On the drawn core reltol 1e-4 was one half clock from reltol 1e-5 (3471 against 3472); with device bypass it finds 3472 and a mid-scale DNL within 0.01 LSB of the tighter runs, so conv and wakeup run with bypass (design notes, 7.4). A dummy that reduced the Ccal injection three- to twentyfold raised the Ccal droop at ff_hot to 91 uV in 40 us and was dropped, so the injection itself is unchanged and listed.
+     - Recorded runs (design notes, 7.3 and 7.4); listed in the pending list as ``search_injection``.
    * - C6
      - The word arithmetic was biased: ln2 as 177/256 and a truncated quotient.
      - medium
