@@ -77,9 +77,15 @@ core: layout
 corners: $(COSIM) layout
 	$(PYTHON) scripts/corners.py
 
-# ---- Later work ---------------------------------------------------------------
-model inl-sweep:
-	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
+# ---- Model ----------------------------------------------------------------------
+model: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model | tee build/model.log
+	@grep -E '^model tt:' build/model.log | sed 's/^model tt: //' | tr ',' '\n' \
+	    | grep -E 'word_found|inl_max|dnl_max|inl_nodelay|dnl_nodelay|sndr_db|match_mid' | sed 's/^ *//; s/=/ = /' | grep . \
+	    || { echo "make model: the model bench printed no figures"; exit 1; }
+
+inl-sweep: layout
+	$(PYTHON) scripts/inl_sweep.py
 
 clean:
 	rm -rf build spec

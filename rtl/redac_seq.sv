@@ -60,7 +60,7 @@ module redac_seq #(
   // ===========================================================================
   // Driver program on the half-clock grid
   // ===========================================================================
-  // A program drives `prog_bits` bits of `prog_data`, LSB first, each M half
+  // A program drives `start_bits` bits of `prog_data`, LSB first, each M half
   // clocks long, then holds the driver low for 2*delay half clocks, then
   // releases it. Each clock computes the driver state for both of its halves.
 
@@ -69,16 +69,17 @@ module redac_seq #(
   logic [12:0] word;
   logic [4:0]  delay;
 
-  logic        prog_start;
-  logic [3:0]  prog_bits;
-  logic [9:0]  prog_data;
-  logic [12:0] prog_m;
-  logic        prog_run;
-  logic [16:0] prog_half;
-  logic [16:0] prog_next;
-  logic [3:0]  prog_seg;
-  logic [9:0]  prog_shift;
-  logic        prog_done;
+  logic             prog_start;
+  logic [9:0]       prog_data;
+  logic [4:1][17:0] prog_bit_sums;
+  logic             prog_run;
+  logic [3:0]       prog_left;
+  logic [17:0]      prog_distance;
+  logic [9:0]       prog_shift;
+  logic [4:1][17:0] prog_span;
+  logic [17:0]      prog_span_plus_one;
+  logic             prog_done;
+  logic [4:0]       delay_next;
 
   drive_t drive_first, drive_second;
   drive_t drive_idle;
@@ -88,71 +89,236 @@ module redac_seq #(
   logic        searching;
   logic [3:0]  start_bits;
 
-  // Segment state after a boundary: bits, delay, release
-  function automatic drive_t seg_drive(input logic [3:0] seg, input logic [3:0] bits,
-                                       input logic lsb);
-    if (seg < bits)       return lsb ? DRIVE_H : DRIVE_L;
-    else if (seg == bits) return DRIVE_L;
-    else                  return DRIVE_Z;
+  // Segment state from the boundaries left: bits, delay, release
+  function automatic drive_t seg_drive(input logic [3:0] left, input logic lsb);
+    if (left >= 4'd2)      return drive_t'(lsb ? DRIVE_H : DRIVE_L);
+    else if (left == 4'd1) return DRIVE_L;
+    else                   return DRIVE_Z;
   endfunction
 
-  // Position in a program: segment, next boundary and remaining code bits
-  typedef struct packed {
-    logic [3:0]  seg;
-    logic [16:0] next;
-    logic [9:0]  shift;
-  } position_t;
+  // A program of n bits has n + 1 boundaries: one after each bit, the last of
+  // which starts the delay, and the release. Up to two are passed at or before
+  // each half clock, and a zero delay or a word below 2 puts several on one
+  // half clock. Distances are in half clocks, in two's complement.
 
-  // Advance over the boundaries at or before half-clock time `at`; a zero
-  // delay puts two boundaries on one half clock
-  function automatic position_t advance(input position_t from, input logic [16:0] at,
-                                        input logic [3:0] bits, input logic [12:0] m,
-                                        input logic [4:0] hold);
-    position_t to = from;
-    for (int pass = 0; pass < 2; pass++) begin
-      if (to.seg <= bits && at >= to.next) begin
-        to.seg = to.seg + 4'd1;
-        if (to.seg < bits) begin
-          to.shift = to.shift >> 1;
-          to.next  = to.next + {4'd0, m};
-        end else if (to.seg == bits) begin
-          to.next  = to.next + {11'd0, hold, 1'b0};
-        end
-      end
-    end
+  // Segment lengths summed, less 2: zero to four bits of m, or zero to three
+  // bits and the delay of 2*hold. The release adds none.
+  typedef struct packed {
+    logic [4:0][17:0] bits;
+    logic [3:0][17:0] with_delay;
+    logic [17:0]      bit_plus_one;
+    logic [17:0]      delay_plus_one;
+  } sums_t;
+
+  // One to four bits of m, less 2. They hold for a whole program. The
+  // products share m - 1, so that synthesis keeps each sum a single adder.
+  function automatic logic [4:1][17:0] bit_sums(input logic [12:0] m);
+    logic [4:1][17:0] sum;
+    logic [16:0]      less_one;
+    less_one = {4'd0, m} - 17'd1;
+    sum[1]   = {5'd0, m} - 18'd2;
+    sum[2]   = {less_one, 1'b0};
+    sum[3]   = {less_one, 1'b0} + {5'd0, m};
+    sum[4]   = {less_one[15:0], 2'b10};
+    return sum;
+  endfunction
+
+  function automatic sums_t sums(input logic [4:1][17:0] bit_sum, input logic [4:0] hold);
+    sums_t      to;
+    logic [5:0] hold_less_one;
+    hold_less_one     = {1'b0, hold} - 6'd1;
+    to.bits           = {bit_sum, -18'sd2};
+    to.with_delay[0]  = {{11{hold_less_one[5]}}, hold_less_one, 1'b0};
+    to.with_delay[1]  = bit_sum[1] + {12'd0, hold, 1'b0};
+    to.with_delay[2]  = bit_sum[2] + {12'd0, hold, 1'b0};
+    to.with_delay[3]  = bit_sum[3] + {12'd0, hold, 1'b0};
+    to.bit_plus_one   = bit_sum[1] + 18'd1;
+    to.delay_plus_one = {{11{hold_less_one[5]}}, hold_less_one, 1'b1};
     return to;
   endfunction
 
-  position_t position_a, position_b;
+  // Boundaries left, as the segments ahead: at least `count` bits
+  // (count + 2 or more left), a number of bits and then the delay (that
+  // number + 2 left), or the release alone (one or none left)
+  typedef struct packed {
+    logic [4:1] bits_ahead;
+    logic [3:0] delay_after;
+    logic       ending;
+  } ahead_t;
 
-  assign position_a = advance('{prog_seg, prog_next, prog_shift}, prog_half, prog_bits, prog_m, delay);
-  assign position_b = advance(position_a, prog_half + 17'd1, prog_bits, prog_m, delay);
+  function automatic ahead_t ahead(input logic [3:0] left);
+    logic [4:1] bits_ahead;
+    logic [3:0] delay_after;
+    for (int count = 1; count <= 4; count++)
+      bits_ahead[count] = left >= 4'(count + 2);
+    for (int count = 0; count < 4; count++)
+      delay_after[count] = left == 4'(count + 2);
+    return '{bits_ahead, delay_after, left <= 4'd1};
+  endfunction
+
+  // Half clocks that the next one to four segments add, less 2, and the first
+  // of them plus one
+  typedef struct packed {
+    logic [4:1][17:0] span;
+    logic [17:0]      span_plus_one;
+  } spans_t;
+
+  function automatic spans_t spans(input ahead_t next, input sums_t sum);
+    logic [4:1][17:0] span;
+    logic [4:0][17:0] bits;
+    logic [3:0][17:0] with_delay;
+    logic [4:1]       bits_ahead;
+    logic [3:0]       delay_after;
+    bits        = sum.bits;
+    with_delay  = sum.with_delay;
+    bits_ahead  = next.bits_ahead;
+    delay_after = next.delay_after;
+    for (int count = 1; count <= 4; count++) begin
+      span[count] = ({18{bits_ahead[count]}} & bits[count]) | ({18{next.ending}} & bits[0]);
+      for (int bits_first = 0; bits_first < count; bits_first++)
+        span[count] = span[count] | ({18{delay_after[bits_first]}} & with_delay[bits_first]);
+    end
+    return '{span, ({18{bits_ahead[1]}} & sum.bit_plus_one) |
+                   ({18{delay_after[0]}} & sum.delay_plus_one) | ({18{next.ending}} & -18'sd1)};
+  endfunction
+
+  // Position in a program: boundaries left, distance from the clock's first
+  // half to the next boundary, remaining code bits, and spans at this delay
+  typedef struct packed {
+    logic [3:0]  left;
+    logic [17:0] distance;
+    logic [9:0]  shift;
+    spans_t      spans;
+  } position_t;
+
+  typedef struct packed {
+    drive_t      first;
+    drive_t      second;
+    logic [3:0]  left;
+    logic        done;
+    ahead_t      ahead;
+    logic [17:0] distance;
+    logic [9:0]  shift;
+  } step_t;
+
+  // Boundaries passed in one clock. Every count of boundaries is worked out
+  // side by side, and the count is chosen last, so that one adder stands
+  // between the distance and its next value. The distance returned counts
+  // from the first half of the next clock.
+  function automatic step_t advance(input position_t from);
+    step_t            to;
+    logic [4:1][17:0] span;
+    logic [4:0][17:0] after;
+    logic             first_negative;
+    logic [4:0][3:0]  left;
+    logic [4:0][9:0]  shift;
+    logic [4:0][1:0]  drive;
+    ahead_t [4:0]     next;
+    logic [1:0]       early;
+    logic [3:0]       late;
+    logic [2:0]       bit_count;
+    logic [9:0]       shifted;
+    logic [4:0]       taken;
+    logic [1:0]       first, second;
+
+    span        = from.spans.span;
+    after[0]    = from.distance - 18'd2;
+    after[1]    = from.distance + span[1];
+    after[2]    = from.distance + span[2];
+    after[3]    = from.distance + span[3];
+    after[4]    = from.distance + span[4];
+
+    // Sign only: the distance after one boundary, plus one
+    first_negative = 1'((from.distance + from.spans.span_plus_one) >> 17);
+
+    for (int count = 0; count < 5; count++) begin
+      if (from.left >= 4'(count + 2)) bit_count = 3'(count);
+      else if (from.left >= 4'd2)     bit_count = 3'(from.left - 4'd2);
+      else                            bit_count = 3'd0;
+      shifted      = from.shift >> bit_count;
+      left[count]  = from.left - 4'(count);
+      shift[count] = shifted;
+      drive[count] = seg_drive(from.left - 4'(count), shifted[0]);
+      next[count]  = ahead(from.left - 4'(count));
+    end
+
+    // A further boundary at or before the first half, or the second. The
+    // sums grow with the count, so both flags are thermometer codes.
+    early[0] = from.left > 4'd0 && (from.distance[17] || from.distance == '0);
+    early[1] = from.left > 4'd1 && first_negative;
+    late[0]  = from.left > 4'd0 && (from.distance[17] || from.distance[17:1] == '0);
+    late[1]  = from.left > 4'd1 && after[1][17];
+    late[2]  = from.left > 4'd2 && after[2][17];
+    late[3]  = from.left > 4'd3 && after[3][17];
+
+    // Boundaries taken, one-hot: all late ones, up to two beyond the early ones
+    taken[0] = ~late[0];
+    taken[1] = late[0] & ~late[1];
+    taken[2] = late[1] & (~late[2] | ~early[0]);
+    taken[3] = late[2] & early[0] & (~late[3] | ~early[1]);
+    taken[4] = late[3] & early[1];
+
+    // Selected by AND-OR, since one count is taken
+    first  = early[1] ? drive[2] : early[0] ? drive[1] : drive[0];
+    second = '0;
+    to     = '0;
+    for (int count = 0; count < 5; count++) begin
+      second      |= {2{taken[count]}} & drive[count];
+      to.left     |= {4{taken[count]}} & left[count];
+      to.done     |= taken[count] & from.left == 4'(count);
+      to.ahead    |= {$bits(ahead_t){taken[count]}} & next[count];
+      to.distance |= {18{taken[count]}} & after[count];
+      to.shift    |= {10{taken[count]}} & shift[count];
+    end
+    to.first  = drive_t'(first);
+    to.second = drive_t'(second);
+    return to;
+  endfunction
+
+  // The start takes its own sums, because the word settles well before the
+  // start is decided
+  step_t            step;
+  logic [4:1][17:0] start_sums;
+  spans_t           spans_next;
+
+  assign delay_next = DELAY_LOAD ? DELAY_IN : delay;
+  assign step       = advance('{prog_left, prog_distance, prog_shift,
+                                '{prog_span, prog_span_plus_one}});
+  assign start_sums = bit_sums(word_for_program);
+  assign spans_next = prog_start ? spans(ahead(start_bits + 4'd1), sums(start_sums, delay_next)) :
+                                   spans(step.ahead, sums(prog_bit_sums, delay_next));
 
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
-      prog_run   <= 1'b0;
-      prog_half  <= '0;
-      prog_next  <= '0;
-      prog_seg   <= '0;
-      prog_shift <= '0;
-      prog_done  <= 1'b0;
-      prog_m     <= '0;
-      prog_bits  <= '0;
+      prog_run           <= 1'b0;
+      prog_left          <= '0;
+      prog_distance      <= '0;
+      prog_shift         <= '0;
+      prog_span          <= '0;
+      prog_span_plus_one <= '0;
+      prog_done          <= 1'b0;
+      prog_bit_sums      <= '0;
+    end else if (PD) begin
+      // Power-down ends a program at once, so that the driver is released
+      // and never drives against PREG at the wake-up that follows
+      prog_run           <= 1'b0;
+      prog_done          <= 1'b0;
     end else if (prog_start) begin
-      prog_bits  <= start_bits;
-      prog_run   <= 1'b1;
-      prog_half  <= 17'd2;
-      prog_m     <= word_for_program;
-      prog_shift <= prog_data;
-      prog_seg   <= '0;
-      prog_next  <= {4'd0, word_for_program};
-      prog_done  <= 1'b0;
+      prog_run           <= 1'b1;
+      prog_left          <= start_bits + 4'd1;
+      prog_distance      <= start_sums[1];
+      prog_span          <= spans_next.span;
+      prog_span_plus_one <= spans_next.span_plus_one;
+      prog_bit_sums      <= start_sums;
+      prog_shift         <= prog_data;
+      prog_done          <= 1'b0;
     end else if (prog_run) begin
-      prog_half  <= prog_half + 17'd2;
-      prog_seg   <= position_b.seg;
-      prog_next  <= position_b.next;
-      prog_shift <= position_b.shift;
-      if (position_b.seg > prog_bits) begin
+      prog_left          <= step.left;
+      prog_distance      <= step.distance;
+      prog_span          <= spans_next.span;
+      prog_span_plus_one <= spans_next.span_plus_one;
+      prog_shift         <= step.shift;
+      if (step.done) begin
         prog_run  <= 1'b0;
         prog_done <= 1'b1;
       end
@@ -163,12 +329,15 @@ module redac_seq #(
   // State for the clock that starts the program, and for a running program
 
   always_comb begin
-    if (prog_start) begin
-      drive_first  = prog_data[0] ? DRIVE_H : DRIVE_L;
-      drive_second = prog_data[0] ? DRIVE_H : DRIVE_L;
+    if (PD) begin
+      drive_first  = DRIVE_Z;
+      drive_second = DRIVE_Z;
+    end else if (prog_start) begin
+      drive_first  = drive_t'(prog_data[0] ? DRIVE_H : DRIVE_L);
+      drive_second = drive_t'(prog_data[0] ? DRIVE_H : DRIVE_L);
     end else if (prog_run) begin
-      drive_first  = seg_drive(position_a.seg, prog_bits, position_a.shift[0]);
-      drive_second = seg_drive(position_b.seg, prog_bits, position_b.shift[0]);
+      drive_first  = step.first;
+      drive_second = step.second;
     end else begin
       drive_first  = drive_idle;
       drive_second = drive_idle;
@@ -420,7 +589,7 @@ module redac_seq #(
             count <= count + 11'd1;
             if (count == 11'(GAP_CLOCKS - 1)) begin
               count <= '0;
-              state <= trial_high ? S_HELD_BIT : S_HELD_PRER;
+              state <= state_t'(trial_high ? S_HELD_BIT : S_HELD_PRER);
             end
           end
 
@@ -592,7 +761,7 @@ module redac_seq #(
     drive_idle = DRIVE_Z;
     case (state)
       S_FRAME_PRESET, S_HELD_CLEAR, S_HELD_OPEN: drive_idle = DRIVE_L;
-      S_LIVE_PRESET:                             drive_idle = trial_high ? DRIVE_L : DRIVE_H;
+      S_LIVE_PRESET:                             drive_idle = drive_t'(trial_high ? DRIVE_L : DRIVE_H);
       S_HELD_PRER:                               drive_idle = DRIVE_H;
       default:                                   drive_idle = DRIVE_Z;
     endcase
@@ -656,7 +825,7 @@ module redac_seq #(
         next_hld = 1'b0;
         next_oen = 1'b0;
       end
-      S_FRAME_HOLD:     next_oen  = (count >= 11'(SETTLE_CLOCKS - 1));
+      S_FRAME_HOLD:     next_oen  = (count >= 11'(SETTLE_CLOCKS));
       S_HELD_CLEAR: begin
         next_preg = 1'b1;
         next_csmp = 1'b1;
