@@ -342,6 +342,21 @@ corner named, on the schematic.
    which moves its figures at ff_hot by at most 13 uV (step error 337 to
    346 uV against its 390 uV line) and runs in a quarter of the time.
 
+7.5 Driver program running through power-down
+   The sequencer's self-checking bench on the model found that PD did not end
+   a driver program. DRVH and DRVL kept toggling through power-down and into
+   the wake-up, where DRVH rose while PREG was closed, which shorts VREF to
+   VSSA through the high side and the preset switch. Power-down now clears
+   the program and forces the driver state to released in the same clock.
+
+7.6 Output switch closed one clock early
+   OEN closed 299 clocks after HLD, one short of SETTLE_CLOCKS. The compare
+   now waits for the full count. PREG before the first bit (199 clocks) and
+   the PRER preset (999 clocks) are also one clock short of their parameters.
+   They were found by reading the waveforms, are not checked by the bench,
+   and are left as they are, because both presets end many time constants
+   after they have settled.
+
 8 Benches
 ---------
 
@@ -478,3 +493,25 @@ draws of the buffer and bias alone, drawn as the sign-off draws them.
    garbled case fails. The loads are 4, 10 and 14 pF direct, Ch through its
    switch in track, BOUT with the sample-hold wells alone in hold before OEN,
    and 10 pF behind the output switch and its 50 kOhm after OEN.
+
+11 Model
+--------
+
+11.1 Release taken after the lag of the network
+   The first fit took tau0 of each driver state from two reads 5 and 15 us
+   into a drive, tau1 from the bend of the middle node, and the share of the
+   resistor body from the step at a release after a long drive. Its network
+   voltages at codes 511 and 512 were 0.41 mV below a transistor run of the
+   extracted core at the same word (0.53 LSB against the 0.5 LSB line at tt
+   on the schematic core). NRC is the far end of the resistor, so it follows
+   each change of drive about 20 ns late. Between bits that only shifts the
+   bits, but the release stops the drive current at once, so Tdel acts on NRC
+   for only about 70 of its 90 ns. The model now carries the change of drive
+   to NRC after t_lag, fitted from the low drive, and takes the release from
+   the pins. The difference fell to 0.12 LSB (extracted core, tt).
+
+11.2 tau0 over one bit
+   Taking tau0 from the relaxation over one whole bit period, which holds the
+   lag as well, moved the model's word 4 half clocks from the transistors'
+   (3316 against 3312 on the schematic core) and was dropped.
+

@@ -33,10 +33,10 @@ export SLOW_LIB_FILES     = $(REDAC_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES     = $(REDAC_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ---- Floorplan and placement ---------------------------------------------------
-export CORE_UTILIZATION   = 40
+export CORE_UTILIZATION   = 45
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
-export PLACE_DENSITY      = 0.60
+export PLACE_DENSITY      = 0.65
 
 # ---- Reports -------------------------------------------------------------------
 # Unrouted nets and the slack at each corner, for scripts/flow.sh

@@ -123,17 +123,24 @@ module redac_seq #(
     return sum;
   endfunction
 
-  function automatic sums_t sums(input logic [4:1][17:0] bit_sum, input logic [4:0] hold);
-    sums_t      to;
+  // The delay alone, less 2 and less 1
+  function automatic logic [1:0][17:0] delay_alone(input logic [4:0] hold);
     logic [5:0] hold_less_one;
-    hold_less_one     = {1'b0, hold} - 6'd1;
+    hold_less_one = {1'b0, hold} - 6'd1;
+    return {{{11{hold_less_one[5]}}, hold_less_one, 1'b1}, {{11{hold_less_one[5]}}, hold_less_one, 1'b0}};
+  endfunction
+
+  function automatic sums_t sums(input logic [4:1][17:0] bit_sum, input logic [4:0] hold);
+    sums_t            to;
+    logic [1:0][17:0] alone;
+    alone             = delay_alone(hold);
     to.bits           = {bit_sum, -18'sd2};
-    to.with_delay[0]  = {{11{hold_less_one[5]}}, hold_less_one, 1'b0};
+    to.with_delay[0]  = alone[0];
     to.with_delay[1]  = bit_sum[1] + {12'd0, hold, 1'b0};
     to.with_delay[2]  = bit_sum[2] + {12'd0, hold, 1'b0};
     to.with_delay[3]  = bit_sum[3] + {12'd0, hold, 1'b0};
     to.bit_plus_one   = bit_sum[1] + 18'd1;
-    to.delay_plus_one = {{11{hold_less_one[5]}}, hold_less_one, 1'b1};
+    to.delay_plus_one = alone[1];
     return to;
   endfunction
 
@@ -275,18 +282,30 @@ module redac_seq #(
     return to;
   endfunction
 
-  // The start takes its own sums, because the word settles well before the
-  // start is decided
+  // A program starts with ten bits (a frame) or one (a search trial), so its
+  // first spans are bits alone, or the delay alone. Taking them apart from the
+  // running spans keeps the start free of the delay sums.
   step_t            step;
   logic [4:1][17:0] start_sums;
+  logic [1:0][17:0] start_delay;
+  spans_t           start_spans;
   spans_t           spans_next;
 
-  assign delay_next = DELAY_LOAD ? DELAY_IN : delay;
-  assign step       = advance('{prog_left, prog_distance, prog_shift,
-                                '{prog_span, prog_span_plus_one}});
-  assign start_sums = bit_sums(word_for_program);
-  assign spans_next = prog_start ? spans(ahead(start_bits + 4'd1), sums(start_sums, delay_next)) :
-                                   spans(step.ahead, sums(prog_bit_sums, delay_next));
+  assign delay_next  = DELAY_LOAD ? DELAY_IN : delay;
+  assign step        = advance('{prog_left, prog_distance, prog_shift,
+                                 '{prog_span, prog_span_plus_one}});
+  assign start_sums  = bit_sums(word_for_program);
+  assign start_delay = delay_alone(delay_next);
+  assign spans_next  = prog_start ? start_spans : spans(step.ahead, sums(prog_bit_sums, delay_next));
+
+  always_comb
+    if (start_bits == 4'd1) begin
+      start_spans.span          = {start_delay[0], start_delay[0], start_delay[0], start_delay[0]};
+      start_spans.span_plus_one = start_delay[1];
+    end else begin
+      start_spans.span          = start_sums;
+      start_spans.span_plus_one = start_sums[1] + 18'd1;
+    end
 
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
