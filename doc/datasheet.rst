@@ -86,7 +86,8 @@ run between the sequencer and the analog blocks inside the macro.
 
 3.2 Wake-up
    While PD is high PREG and TRK are closed, every bias branch is open and
-   NRC, BIN, Ch and OUT are held at VSSA. When PD falls the bias is given
+   NRC, BIN, Ch and OUT are held at VSSA. PD ends a frame, a trial or a
+   running bit at the next clock and releases the driver. When PD falls the bias is given
    2,000 clocks, during which the buffer tracks the grounded network. With a
    valid word a frame starts at once (warm wake-up), and OUT carries the code
    after about 208 us at tt. Otherwise the period search runs first (cold
@@ -94,7 +95,8 @@ run between the sequencer and the analog blocks inside the macro.
 
 3.3 Period search
    The search is a binary search of 12 steps over M from 2048 to 6143 half
-   clocks. Each step holds one trial on Ccal and compares it with the other on
+   clocks. Because each threshold is taken as M + 1/2, the stored word can
+   reach 6144 when both orders end at the top of the range. Each step holds one trial on Ccal and compares it with the other on
    the network. Trial H presets the network to ground and applies one high
    bit; trial L presets it to VREF for 1,000 clocks and applies one low bit.
    Before every held trial Ccal is cleared with the network. Order A holds H
@@ -108,39 +110,94 @@ run between the sequencer and the analog blocks inside the macro.
 -----------------
 
 The figures in the following table come from ``.ci/run`` in a fresh clone on
-commit c76fc36. The driver and the RC network are simulated as their extracted
-layouts, the other blocks as schematics with estimated wire loads. Least and
-greatest are over tt, ss_cold and ff_hot, and over the mismatch samples where a
-row names them. No figure comes from the model, which is not built.
+commit a50fa2e. The driver and the RC network are simulated as their extracted
+layouts, the other blocks as schematics with estimated wire loads, and the
+model is fitted from runs of those netlists. Least and greatest are over tt,
+ss_cold and ff_hot, and over the mismatch samples where a row names them. The
+last column gives the source of each row.
 
-=====================================  =======  ======  =======  ========  ==========
-Figure                                 Limit    Least   Typical  Greatest  Unit
-=====================================  =======  ======  =======  ========  ==========
-Mid-scale DNL, calibrated              0.6      0.013   0.168    0.267     LSB
-Mid-scale DNL with Tdel = 0                     1.64    1.64     2.07      LSB
-End-point deviation, codes 16 to 1008  1        0.033   0.116    3.25      LSB
-Gain, (V(1008) - V(16)) / 992 LSB      >= 0.95          0.9944             tt
-Warm wake-up to 0.5 LSB, code 1008     300      176.4   208.5    251.9     us
-Supply current at 4 kS/s, VREF incl.   60               23.5               uA
-Power-down current, ff_hot             0.5                       0.023     uA
-Buffer phase margin                    >= 55    63.8    68.0     68.4      deg
-Hold droop over one frame, nominal     78       0.4     1.4      12.0      uV
-Hold droop, eight samples at ff_hot    78       137              3294      uV
-Leakage into NRC, ff_hot               100                       60.7      pA
-R_H - R_L of the driver                400      46      46       111       Ohm
-Break-before-make gap                  1        0.34    0.47     0.76      ns
-Tdel over tau1 of the network          >= 5     5.89    7.59     10.14
-Period word                                     2839    3471     4220      half clocks
-=====================================  =======  ======  =======  ========  ==========
+======================================  =======  ======  =======  ========  ===========  =========
+Figure                                  Limit    Least   Typical  Greatest  Unit         Source
+======================================  =======  ======  =======  ========  ===========  =========
+Mid-scale DNL, calibrated               0.6      0.007   0.047    0.269     LSB          extracted
+Mid-scale DNL with Tdel = 0                      1.64    1.85     2.06      LSB          extracted
+INL, codes 16 to 1008                   1        0.033   0.033    0.122     LSB          model
+Model against transistors, 511/512      0.5      0.139   0.152    0.216     LSB          model
+SNDR, full-scale sine, no noise         >= 58    61.60   61.69    61.69     dB           model
+End-point deviation, codes 16 to 1008   1        0.032   0.061    3.25      LSB          extracted
+Gain, (V(1008) - V(16)) / 992 LSB       >= 0.95          0.9945             tt           extracted
+Warm wake-up to 0.5 LSB, code 1008      300      176.6   208.5    251.8     us           extracted
+Supply current at 4 kS/s, VREF incl.    60               23.5               uA           extracted
+Power-down current, ff_hot              0.5                       0.023     uA           extracted
+Buffer phase margin                     >= 55    63.8    68.0     68.4      deg          schematic
+Leakage into NRC, ff_hot                100                       60.7      pA           extracted
+R_H - R_L of the driver                 400      46      46       111       Ohm          extracted
+Break-before-make gap                   1        0.34    0.47     0.76      ns           extracted
+Tdel over tau1 of the network           >= 5     5.89    7.59     10.14                  extracted
+Hold droop over one frame, nominal      78       1.4     1.4      11.8      uV           schematic
+Hold droop, eight samples at ff_hot     78       138.2            3293      uV           schematic
+Period word                                      2838    3472     4220      half clocks  extracted
+======================================  =======  ======  =======  ========  ===========  =========
 
 The end-point deviation of 3.25 LSB and the hold droop with mismatch are
-unmet; both follow the buffer's track offset (section 6). Output noise has not
-been estimated yet. The stored word holds only at the temperature of its
-search: res_high_po has a temperature coefficient of about 514 ppm/K and the
-MIM none, so a fixed word moves the mid-scale DNL by about 0.36 LSB/K (an
-estimate from the kit's coefficient, not a run). CAL starts a new search.
+unmet; both follow the buffer's track offset (section 7). Output noise has not
+been estimated. The stored word holds only at the temperature of its search,
+and a fixed word moves the mid-scale DNL by 0.25 to 0.50 LSB/K (section 5).
+CAL starts a new search.
 
-5 Layout
+5 Linearity
+-----------
+
+The INL and DNL over codes 16 to 1008 come from the real-number model of the
+macro (``model/redac_model.sv``) run with the sequencer over every code, two
+frames each, at the word that the model's own search finds. Its parameters
+are fitted at each corner and sample from transistor runs of the extracted
+core, the sample-hold and the buffer (``scripts/model_bench.py``). The figures
+in the following table come from ``make inl-sweep`` in a fresh clone on commit
+8f81c9f, nominal devices and five mismatch samples at each corner
+(``doc/results/inl_sweep.csv``). INL and DNL are taken against the line
+through codes 16 and 1008.
+
+==========================================  ======  =============  =============  =============  ======
+Figure (model)                              Limit   tt             ss_cold        ff_hot         Unit
+==========================================  ======  =============  =============  =============  ======
+INL, codes 16 to 1008                       1       0.033-0.096    0.017-0.071    0.013-0.131    LSB
+Largest DNL                                         0.035-0.167    0.022-0.121    0.019-0.236    LSB
+INL with Tdel = 0, same word                        1.13-1.19      1.10-1.16      1.10-1.22      LSB
+Largest DNL with Tdel = 0                           2.24-2.35      2.19-2.30      2.19-2.42      LSB
+First conversion after a code step                  0.117-0.122    0.110-0.115    0.129-0.134    LSB
+Mid-scale DNL drift, fixed word                     0.357          0.252          0.496          LSB/K
+SNDR, full-scale sine, no noise             >= 58   61.64-61.69    61.66-61.69    61.59-61.69    dB
+Model against transistors, codes 511/512    0.5     0.147-0.152    0.129-0.140    0.213-0.265    LSB
+Period word found by the model                      3468-3477      4214-4225      2837-2844      half clocks
+==========================================  ======  =============  =============  =============  ======
+
+The largest DNL sits at mid-scale and smaller ones at the other major
+transitions (256, 768, 128 and so on), the pattern of a bit period that the
+half-clock grid misses by a fraction. It is largest at ff_hot, where tau0 is
+shortest and one half clock is the largest share of a bit (figure below). The step rows compare the first conversion
+after steps of 1 to 496 codes up and down from code 512 with the second
+conversion of the same code. The drift takes tau0 of the high drive at 5 K
+below and above the corner from the same core run and keeps the word, so it
+is the error of a word found at one temperature and used at another. The
+model words match the conv runs of the whole circuit (3472, 4220 and 2840 or
+2841 at tt, ss_cold and ff_hot).
+
+.. image:: img/inl_dnl.png
+
+The spectrum of a coherent full-scale sine of 4,096 samples (127 cycles)
+through the static transfer at tt is shown below. No output noise is added,
+because the noise estimate from .noise has not been made, so the SNDR is that
+of the quantiser and the static errors alone.
+
+.. image:: img/sndr_tt.png
+
+The model does not reproduce every transistor result. Its buffer is an offset
+in track and in hold and a floor from a DC run, so it misses the error at
+code 16 that the whole circuit shows for one mismatch sample (2.98 LSB at tt,
+section 7), and the comparator's offset, noise and kickback are not fitted.
+
+6 Layout
 --------
 
 The drawn core is the RC network and the driver with its preset switches.
@@ -163,7 +220,7 @@ redac_driver   5,233 um2   bootstrapped output stacks side by side, preset
 
 .. image:: img/layout_redac_driver.png
 
-6 Limitations
+7 Limitations
 -------------
 
 The buffer's track offset has a sigma of about 11 mV at tt. It cancels in
@@ -173,5 +230,12 @@ node sit at the offset, so the droop at ff_hot grows to 3.3 mV a frame in the
 worst of eight samples. A design with an offset sigma of 2.7 mV met the
 end-point line on every sample at tt but failed the warm wake-up at ss_cold and
 is not used. The effective capacitance at BIN is about 7 fF, so the first
-conversion after a full-scale step is off by up to 0.45 LSB. Every unmet row
-stands in the pending list of the project.
+conversion after a full-scale step is off by up to 0.45 LSB.
+
+The model takes the buffer as an offset in track and in hold and a floor from
+a DC run, so it misses the code-16 error above and reads an INL of 0.04 LSB
+for the sample whose four codes miss the line by 2.98 LSB on transistors. The
+comparator's offset, noise and kickback are not fitted, and the output noise
+has not been estimated, so the SNDR holds no noise. After a wake-up OEN closes
+on the same clock as HLD, so OUT is connected before the buffer has settled in
+hold. Every unmet row stands in the pending list of the project.

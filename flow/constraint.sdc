@@ -35,3 +35,8 @@ set_input_delay -clock CLK -min $input_min $inputs
 set_load $output_load [all_outputs]
 set_output_delay -clock CLK -max $output_max [all_outputs]
 set_output_delay -clock CLK -min $output_min [all_outputs]
+
+# DRVH and DRVL move on both edges, so each edge gets the same output delay.
+set drivers [get_ports {DRVH DRVL}]
+set_output_delay -clock CLK -clock_fall -max $output_max -add_delay $drivers
+set_output_delay -clock CLK -clock_fall -min $output_min -add_delay $drivers
