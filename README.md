@@ -96,7 +96,7 @@ The make targets are listed in the following table.
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the path, prints `signoff/pending` and calls `make test`. The crossings of the ranges are run outside CI by `python3 scripts/crossings.py`, which writes `doc/results/crossings.csv`, and the device-voltage run by `signoff sim` on `benches/stress.sp` (design notes, 8.4).
 
-That `.ci/run` took 79 minutes of wall time on 8 cores, one ngspice thread a run, far above the 30 minutes that CI aims at. `signoff/redac_core.toml` took 10 minutes of it beside the other configuration and ended SIGNOFF PASS. The stock flow on the sequencer alone took 46 minutes on two threads (2,743 s) and sets the length of the run, since it starts after the rows ahead of it in the locked list. Each whole-circuit conversion run took 7 to 18 minutes, the model bench about 8 minutes a corner and sample, and the sample-hold bench about 2 minutes. Device bypass in the conversion and wake-up benches and a 50 ns step cap in the sample-hold bench (design notes, 7.4) cut the conversion runs by a quarter and the sample-hold runs by three quarters. `make corners` took 38 minutes and `make inl-sweep` 26 minutes, each in a fresh clone.
+That `.ci/run` took 79 minutes of wall time on 8 cores, one ngspice thread a run, far above the 30 minutes that CI aims at. `signoff/redac_core.toml` took 10 minutes of it beside the other configuration and ended SIGNOFF PASS. The stock flow on the sequencer alone took 46 minutes on two threads (2,743 s) and sets the length of the run, since it starts after the rows ahead of it in the locked list. In that run each whole-circuit conversion took 10 to 15 minutes, the model bench 5 to 11 minutes a corner and sample, and the sample-hold bench 1 to 2 minutes, with the cores shared by every run. Device bypass in the conversion and wake-up benches and a 50 ns step cap in the sample-hold bench (design notes, 7.4) cut the conversion runs by a quarter and the sample-hold runs by three quarters. `make corners` took 38 minutes and `make inl-sweep` 26 minutes, each in a fresh clone.
 
 That run ended SIGNOFF FAIL for `signoff/redac.toml` and SIGNOFF PASS for `signoff/redac_core.toml`. Two items failed outside the pending list: the pending row of the flow rows covered nothing, because the flow met all three rows (the row has since been removed), and the planted fault weak_pullup was not caught, because the model bench stopped at ss_cold on the patched driver before it printed its figure (it stands in `signoff/pending`). Every other failed item is on the pending list. CI has not been run again since those two changes to `signoff/pending` and the flow's constraint file, which now refers DRVH and DRVL to both clock edges (the flow met every row with it once outside CI: setup +0.137 ns, hold +0.157 ns).
 
