@@ -515,3 +515,28 @@ draws of the buffer and bias alone, drawn as the sign-off draws them.
    lag as well, moved the model's word 4 half clocks from the transistors'
    (3316 against 3312 on the schematic core) and was dropped.
 
+
+11.3 tau1 lost with a weak high side
+   The planted fault that shrinks the high-side bootstrap capacitor was not
+   caught in the sign-off run on a50fa2e. At ss_cold the weak boosted gate
+   turned the step of the high drive into a slow ramp, the bend of the middle
+   node never reached its first threshold, and the bench stopped before any
+   row had a figure. tau1 now comes from the low drive in its own short run,
+   after NRC is preset to VREF. On the extracted core it reads 11.87 ns at tt
+   and 15.37 ns at ss_cold, against 11.87 and 15.34 ns from the high drive.
+   With the fault the bench ran at ss_cold and ff_hot and read R_H - R_L of
+   415 and 2.9 kOhm (signoff sim of the model bench on a patched copy).
+
+11.4 Noise
+   The output noise of one held sample and the comparator's decision noise
+   are estimates from .noise, since ngspice has no periodic noise analysis.
+   The output sample carries kT/Crc of the network at release, the noise that
+   the buffer leaves on Ch at the end of track (a .noise run in track, which
+   holds the switch's own kT/Ch) and the noise at OUT in hold. Below 650 Hz the
+   exchanged devices' noise cancels between track and hold as their offset
+   does, and the rest is counted in both phases. At tt this gives 351 uV rms,
+   most of it from the track. The buffer's closed-loop band in track is wide,
+   so the sample holds about ten times kT/Ch. The comparator noise is
+   referred to its input and weighted by its integration window (28.6 uV at
+   tt, 40.6 uV at ff_hot). Both runs use the extracted core's header and
+   netlist of a finished sign-off run.

@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import core_bench                                        # noqa: E402
+import model_noise                                       # noqa: E402
 from redacmeas import model                               # noqa: E402
 from redacmeas.waves import LSB_VOLTS                     # noqa: E402
 
@@ -77,7 +78,7 @@ def pulse_pwl(name, node, windows):
 
 def characterisation_deck(header, netlist, temp=None):
     """Drive high from ground, release, preset to VREF, drive low, release,
-    charge pulse and leakage, then tau1 in a short run with a fine step."""
+    charge pulse and leakage."""
     u = 1e-6
     controls = (pulse_pwl("drvh", "drvh", [(3 * u, 33 * u)]) +
                 pulse_pwl("drvl", "drvl", [(1 * u, 3 * u), (55 * u, 85 * u)]) +
@@ -164,23 +165,48 @@ echo "nrc_h_bit = $&nrc_h_bit"
 echo "nrc_l_bit = $&nrc_l_bit"
 echo "nrc_l_start = $&nrc_l_start"
 echo "nrc_h_start = $&nrc_h_start"
-* tau1 from the bend at the middle of the line after the first step, less its
+.endc
+.end
+"""
+
+
+def tau1_deck(header, netlist):
+    """tau1 of the line from the step of the low drive after a preset to VREF,
+    in a short run with a fine step. The low side is the one read: the high
+    side's edge follows its bootstrap, so a weak high side would hide the mode
+    that the model needs for every driver."""
+    u = 1e-6
+    controls = (pulse_pwl("prer", "prer", [(0.2 * u, 2.7 * u)]) +
+                pulse_pwl("drvl", "drvl", [(3 * u, 4 * u)]) +
+                "vdrvh drvh 0 0\nvpreg preg 0 0\n")
+    return f"""* model tau1 of the extracted core
+.include {header}
+.include {netlist}
+{SUPPLIES}{controls}{CORE}
+.options reltol=1e-5 method=gear
+.control
+set num_threads=1
+save v(nrc) v(xdrv) v(xnet.n8)
+* tau1 from the bend at the middle of the line after the low step, less its
 * quasi-static part, as in the core testbench
 tran 0.5n 3.5u 0 0.5n
-meas tran y_step find v(vsrc) at=3.4u
+let y_step = -1
+meas tran y_step find v(nrc) at=2.99u
 let bend = v(xnet.n8) - (v(xdrv) + v(nrc)) / 2
+let bend_static = 0
 meas tran bend_static avg bend from=3.3u to=3.4u
 let mode = bend - bend_static
-let mode_start = -y_step / 8
+let mode_start = y_step / 8
 let mode_end = mode_start * exp(-2)
 let t_start = -1
 let t_end = -1
-meas tran t_start when mode=$&mode_start rise=1 from=3u to=3.3u
-meas tran t_end when mode=$&mode_end rise=1 from=3u to=3.3u
+meas tran t_start when mode=$&mode_start fall=1 from=3u to=3.3u
+meas tran t_end when mode=$&mode_end fall=1 from=3u to=3.3u
 let tau1_s = (t_end - t_start) / 2
-if t_start < 0 | t_end < t_start
+if y_step <= 0 | t_start < 0 | t_end < t_start
   let tau1_s = -1
 end
+echo "y_step = $&y_step"
 echo "tau1_s = $&tau1_s"
 .endc
 .end
@@ -366,12 +392,13 @@ def run_model(binary, folder, name, parameters, codes, word=None, delay=None, fr
 def fit(folder, header, netlist, temp):
     figures = spice(folder, "core", characterisation_deck(header, netlist))
     (vref, h1, h2, h_end, h_rel, h_leak1, h_leak2, r_end, r_rel, l1, l2, l_end, l_rel,
-     p1, p2, l_leak1, l_leak2, tau1) = need(figures, [
+     p1, p2, l_leak1, l_leak2) = need(figures, [
         "vref_read", "nrc_h1", "nrc_h2", "nrc_h_end", "nrc_h_rel", "nrc_h_leak1", "nrc_h_leak2",
         "nrc_r_end", "nrc_r_rel", "nrc_l1", "nrc_l2", "nrc_l_end", "nrc_l_rel", "nrc_p1", "nrc_p2",
-        "nrc_l_leak1", "nrc_l_leak2", "tau1_s"], "core")
+        "nrc_l_leak1", "nrc_l_leak2"], "core")
+    tau1, = need(spice(folder, "tau1", tau1_deck(header, netlist)), ["tau1_s"], "tau1")
     if tau1 <= 0:
-        raise BenchError("core: the first mode was not seen")
+        raise BenchError("tau1: the first mode was not seen after the low step")
     bit, h_start, h_bit, l_start, l_bit = need(
         figures, ["bit_s", "nrc_h_start", "nrc_h_bit", "nrc_l_start", "nrc_l_bit"], "core")
 
@@ -398,6 +425,12 @@ def fit(folder, header, netlist, temp):
     floor = spice(folder, "floor", floor_deck(header, netlist))
     out_floor, = need(floor, ["out_floor_v"], "floor")
 
+    # Output and decision noise from .noise, estimates
+    spice(folder, "noise_out", model_noise.output_noise_deck(header, netlist))
+    spice(folder, "noise_comp", model_noise.comparator_noise_deck(header, netlist))
+    output = model_noise.parse_output_noise((folder / "noise_out.log").read_text(errors="replace"))
+    decision = model_noise.parse_comparator_noise((folder / "noise_comp.log").read_text(errors="replace"))
+
     # Held output of the sample-hold testbench, read 410 and 649.9 us (high code)
     # and 1160 and 1399.9 us (low code) into its run
     hold_seconds = 239.9e-6
@@ -410,7 +443,7 @@ def fit(folder, header, netlist, temp):
         "c_net": c_net, "tau_preg": 50e-9, "tau_prer": 500e-9, "prer_residue": r_rel - r_end,
         "bin_ratio": cin_bin * 1e-15 / c_net, "vos_track": (vt2 + vt3) / 2, "vos_hold": (vh2 + vh3) / 2,
         "out_floor": out_floor, "droop_0": droop_0, "droop_1": droop_1, "cal_gain": 1.0,
-        "comp_offset": 0.0, "comp_noise_rms": 0.0, "comp_kick": 0.0,
+        "comp_offset": 0.0, "comp_noise_rms": model_noise.comparator_noise_volts(decision), "comp_kick": 0.0,
     }
     sources = {name: "core run" for name in parameters}
     sources.update({name: "sample-hold run" for name in
@@ -422,12 +455,14 @@ def fit(folder, header, netlist, temp):
         "tau_prer": "not fitted, presets run to completion in 2 and 10 us",
         "cal_gain": "not fitted, the comparator is not characterised here",
         "comp_offset": "not fitted, the comparator is not characterised here",
-        "comp_noise_rms": "not fitted, the comparator is not characterised here",
+        "comp_noise_rms": "comparator .noise on its preamplifier phase, an estimate",
         "comp_kick": "not fitted, the comparator is not characterised here",
     })
     notes = {"par_ratio_h": par_h, "par_ratio_l": par_l,
              "tau0_h_bit": model.tau_from_reads(vref, h_start, h_bit, bit),
-             "tau0_l_bit": model.tau_from_reads(0.0, l_start, l_bit, bit)}
+             "tau0_l_bit": model.tau_from_reads(0.0, l_start, l_bit, bit),
+             "out_noise_uv": model_noise.output_noise_uv(output, c_net),
+             "comp_noise_uv": decision["comp_noise_uv"]}
 
     # tau0 at two more temperatures, for the drift of a fixed word
     for offset in (-DRIFT_KELVIN, DRIFT_KELVIN):
@@ -507,9 +542,11 @@ def main(argv):
               for index in range(len(sequence))]
     print(f"step_error_max_lsb = {max(errors):.4f}")
 
-    # SNDR of the static transfer, without noise
-    sndr, _ = model.sndr_db(model.transfer(rows))
+    # SNDR with the output noise of one held sample added, and without it
+    sndr, _ = model.sndr_db(model.transfer(rows), noise_rms=notes["out_noise_uv"] * 1e-6)
+    static_sndr, _ = model.sndr_db(model.transfer(rows))
     print(f"sndr_db = {sndr:.2f}")
+    print(f"sndr_static_db = {static_sndr:.2f}")
 
     # The model against transistors at the same word
     transistor = spice(folder, "check", conversion_deck(Path(args.header).resolve(),
@@ -525,6 +562,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (BenchError, model.FitError) as error:
+    except (BenchError, model.FitError, model_noise.NoiseError) as error:
         print(f"model bench failed: {error}")
         sys.exit(1)
