@@ -357,6 +357,20 @@ corner named, on the schematic.
    and are left as they are, because both presets end many time constants
    after they have settled.
 
+7.7 Output switch closed with the hold after a wake-up
+   After every wake-up OEN closed on the same clock as HLD, because a warm
+   wake-up goes straight into the preset and a cold one into the search, and
+   both leave the two switches closed. OUT was connected to a buffer that had
+   not settled in hold. The sequencer now counts the clocks with HLD closed and
+   TRK open, and OEN waits until the count reaches SETTLE_CLOCKS. In a frame
+   the count equals the hold counter, so only the wake-ups change. OEN closes
+   300 clocks into the preset or the search, and OUT stays on its load at the
+   VSSA level of power-down until then. The warm wake-up at tt settled in
+   208.499 us against 208.500 us before (signoff sim of the wakeup bench on the
+   schematic sample-hold and buffer with the extracted core). The
+   self-checking bench now checks every rise of OEN and fails the old
+   sequencer at its first wake-up.
+
 8 Benches
 ---------
 

@@ -806,6 +806,21 @@ module redac_seq #(
 
   assign {PDA, PREG, PRER, TRK, HLD, CSMP, CMPCLK, READY, OEN, XCH} = controls;
 
+  // Clocks with HLD closed and TRK open, up to SETTLE_CLOCKS
+
+  logic [10:0] hold_clocks;
+  logic        hold_settled;
+
+  assign hold_settled = (hold_clocks >= 11'(SETTLE_CLOCKS));
+
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N)
+      hold_clocks <= '0;
+    else if (PD || !next_hld || next_trk)
+      hold_clocks <= '0;
+    else if (!hold_settled)
+      hold_clocks <= hold_clocks + 11'd1;
+
   // Control levels for the next clock, from the state after this edge
 
   always_comb begin
@@ -859,6 +874,11 @@ module redac_seq #(
       S_COMPARE:        next_cmpclk = (count != 11'(COMPARE_CLOCKS - 1));
       default: ;
     endcase
+
+    // A wake-up closes HLD on the first clock of the preset or the search, so OEN
+    // also waits for SETTLE_CLOCKS of hold and OUT stays on its load at VSSA until
+    // then. In a frame this changes nothing, because OEN is due only later.
+    next_oen = next_oen & hold_settled;
   end
 
   assign WORD_OUT = word;

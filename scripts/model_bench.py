@@ -267,6 +267,65 @@ echo "out_floor_v = $&out_floor_v"
 """
 
 
+def comparator_deck(header, netlist):
+    """Trip point of the comparator at the trial level, by bisection of the
+    step on NRC after Ccal has sampled it. The trip holds the comparator's
+    offset and the charge that CSMP leaves on Ccal, as the search sees both."""
+    return f"""* model comparator trip
+.include {header}
+.include {netlist}
+.param dvin = 0
+vdda   vdda  0     {{vdd}}
+vpd    pds   0     pwl(0 {{vdd}} 0.5u {{vdd}} 0.5002u 0)
+vcsmp  csmps 0     pwl(0 {{vdd}} 4u {{vdd}} 4.0002u 0)
+vclk   clks  0     pwl(0 0 7u 0 7.0002u {{vdd}} 11u {{vdd}} 11.0002u 0)
+rpd    pds   pd    1k
+rcsmp  csmps csmp  1k
+rclk   clks  clk   1k
+vnrc   src   0     pwl(0 0 1.5u 0 1.6u 0.4 4.2u 0.4 4.3u {{0.4 + dvin}})
+rsrc   src   nrc   10k
+cnet   nrc   0     32p
+xcmp   vdda  0     nrc csmp clk q pd redac_comp
+xldn   ql    q     0    0    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xldp   ql    q     vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cldq   q     0     10f
+.options reltol=1e-5
+.control
+set num_threads=1
+save v(q) v(vdda)
+set low = -0.04
+set high = 0.04
+set decided = 0
+repeat 14
+  let middle = ($low + $high) / 2
+  set middle_v = "$&middle"
+  alterparam dvin = $middle_v
+  reset
+  tran 5n 11.6u
+  let q_end = -1
+  let v_high = -1
+  meas tran q_end find v(q) at=11.5u
+  meas tran v_high find v(vdda) at=1u
+  if q_end > -0.5 & v_high > 0
+    let count = $decided + 1
+    set decided = "$&count"
+  end
+  if q_end > v_high / 2
+    set high = $middle_v
+  else
+    set low = $middle_v
+  end
+  destroy all
+end
+let trip_v = ($low + $high) / 2
+let comp_decisions = $decided
+echo "comp_trip_v = $&trip_v"
+echo "comp_decisions = $&comp_decisions"
+.endc
+.end
+"""
+
+
 def sample_hold_deck(header, netlist):
     """The sample-hold testbench on this corner's netlists."""
     body = (ROOT / "benches" / "sh.sp").read_text()
@@ -431,6 +490,15 @@ def fit(folder, header, netlist, temp):
     output = model_noise.parse_output_noise((folder / "noise_out.log").read_text(errors="replace"))
     decision = model_noise.parse_comparator_noise((folder / "noise_comp.log").read_text(errors="replace"))
 
+    # The comparator decides for NRC above Ccal plus its offset, so the model's
+    # offset is the trip with its sign turned
+    trip, decisions = need(spice(folder, "comp", comparator_deck(header, netlist)),
+                           ["comp_trip_v", "comp_decisions"], "comp")
+    if decisions != 14:
+        raise BenchError(f"comp: {decisions:.0f} of 14 trials were decided")
+    if abs(trip) > 0.039:
+        raise BenchError(f"comp: the trip {trip * 1e3:.1f} mV is at the end of the bisection range")
+
     # Held output of the sample-hold testbench, read 410 and 649.9 us (high code)
     # and 1160 and 1399.9 us (low code) into its run
     hold_seconds = 239.9e-6
@@ -443,7 +511,7 @@ def fit(folder, header, netlist, temp):
         "c_net": c_net, "tau_preg": 50e-9, "tau_prer": 500e-9, "prer_residue": r_rel - r_end,
         "bin_ratio": cin_bin * 1e-15 / c_net, "vos_track": (vt2 + vt3) / 2, "vos_hold": (vh2 + vh3) / 2,
         "out_floor": out_floor, "droop_0": droop_0, "droop_1": droop_1, "cal_gain": 1.0,
-        "comp_offset": 0.0, "comp_noise_rms": model_noise.comparator_noise_volts(decision), "comp_kick": 0.0,
+        "comp_offset": -trip, "comp_noise_rms": model_noise.comparator_noise_volts(decision), "comp_kick": 0.0,
     }
     sources = {name: "core run" for name in parameters}
     sources.update({name: "sample-hold run" for name in
@@ -453,10 +521,10 @@ def fit(folder, header, netlist, temp):
         "t_gap": "not fitted, the break-before-make gap is under 1 ns of a 17 us bit",
         "tau_preg": "not fitted, presets run to completion in 2 and 10 us",
         "tau_prer": "not fitted, presets run to completion in 2 and 10 us",
-        "cal_gain": "not fitted, the comparator is not characterised here",
-        "comp_offset": "not fitted, the comparator is not characterised here",
+        "cal_gain": "not fitted, Ccal is taken as settled while CSMP is closed",
+        "comp_offset": "comparator trip at 0.4 V, with the charge that CSMP leaves on Ccal",
         "comp_noise_rms": "comparator .noise on its preamplifier phase, an estimate",
-        "comp_kick": "not fitted, the comparator is not characterised here",
+        "comp_kick": "not fitted, every trial presets the network after its decision",
     })
     notes = {"par_ratio_h": par_h, "par_ratio_l": par_l,
              "tau0_h_bit": model.tau_from_reads(vref, h_start, h_bit, bit),
@@ -490,7 +558,8 @@ def main(argv):
     parameters, sources, notes = fit(folder, Path(args.header).resolve(), Path(args.netlist).resolve(), args.temp)
     params_file = folder / "fitted.params"
     model.write_parameters(params_file, parameters, sources)
-    for name in ("tau0_h", "tau0_l", "tau1", "par_ratio", "c_net", "prer_residue", "vos_track", "vos_hold"):
+    for name in ("tau0_h", "tau0_l", "tau1", "par_ratio", "c_net", "prer_residue", "vos_track", "vos_hold",
+                 "comp_offset"):
         print(f"fit_{name} = {parameters[name]:.6g}")
     for name, value in notes.items():
         print(f"fit_{name} = {value:.6g}")

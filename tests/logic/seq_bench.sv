@@ -516,11 +516,18 @@ module seq_bench;
   bit      cal_requested = 1'b0;
   bit      valid_at_wake = 1'b0;
   int      frame_programs = 0;
+  bit      oen_since_wake = 1'b0;
+  int      oen_closings = 0;
 
   // Power-down levels: PDA, PREG and TRK on, everything else off
   function automatic bit power_down_levels();
     return pda && preg && trk && !prer && !hld && !csmp && !cmpclk && !oen && !xch && !ready &&
            !drvh && !drvl;
+  endfunction
+
+  // Start of the current span with HLD closed and TRK open
+  function automatic realtime hold_quiet_since();
+    return (hld_rose > trk_fell) ? hld_rose : trk_fell;
   endfunction
 
   function automatic string levels_text();
@@ -562,6 +569,7 @@ module seq_bench;
       wake_time        = now;
       valid_at_wake    = word_valid;
       first_after_wake = 1'b1;
+      oen_since_wake   = 1'b0;
     end
     if (cal && !was.cal)
       cal_requested = 1'b1;
@@ -645,6 +653,15 @@ module seq_bench;
                $sformatf("OEN closed %0.1f clocks after HLD, %0d required",
                          clocks_of(now - hld_rose), SETTLE_CLOCKS));
       end
+
+      // Every closing, in a frame or a search and after a wake-up
+      checks++;
+      oen_closings++;
+      oen_since_wake = 1'b1;
+      if (!hld || trk || clocks_of(now - hold_quiet_since()) < SETTLE_CLOCKS)
+        fail("OEN closes only after SETTLE_CLOCKS of HLD with TRK open",
+             $sformatf("HLD %b, TRK %b, %0.1f clocks of hold, %0d required",
+                       hld, trk, clocks_of(now - hold_quiet_since()), SETTLE_CLOCKS));
     end
 
     // The input exchange moves only with TRK and HLD open
@@ -704,6 +721,8 @@ module seq_bench;
       if (last_hold_clocks < MIN_HOLD)
         fail("hold of at least MIN_HOLD clocks", $sformatf("%0.1f clocks", last_hold_clocks));
     end
+    check(oen_since_wake, "OEN closing checked after every wake-up",
+          $sformatf("no OEN closing since PD fell, code %0d", frame_code));
     frame_done    = 1'b0;
     frame_tracked = 1'b0;
     frames_checked++;
@@ -814,8 +833,8 @@ module seq_bench;
     foreach (occurrences[name])
       if (occurrences[name] > 1)
         $display("repeated: %s, %0d times", name, occurrences[name]);
-    $display("check evaluations: %0d, frames checked: %0d, searches checked: %0d", checks,
-             frames_checked, searches_done);
+    $display("check evaluations: %0d, frames checked: %0d, searches checked: %0d, OEN closings: %0d",
+             checks, frames_checked, searches_done, oen_closings);
     $display("failures = %0d", failures);
     $finish;
   endtask
