@@ -8,7 +8,7 @@ COSIM   := build/cosim/redac_cosim.so
 RTL     := rtl/redac_seq.sv rtl/redac_word.sv
 HOST    := benches/cosim/redac_host.sv
 
-.PHONY: all cosim typ test pytest logic-quick layout signoff corners core model inl-sweep clean
+.PHONY: all cosim typ test pytest logic-quick layout signoff corners core model inl-sweep any-network clean
 
 all: cosim
 
@@ -86,6 +86,11 @@ model: layout
 
 inl-sweep: layout
 	$(PYTHON) scripts/inl_sweep.py
+
+# A network from tests/cases/networks.toml, or any given by ARGS
+CASE ?= redac_tt
+any-network:
+	$(PYTHON) scripts/any_network.py --case $(CASE) $(ARGS)
 
 clean:
 	rm -rf build spec
