@@ -558,20 +558,22 @@ draws of the buffer and bias alone, drawn as the sign-off draws them.
 11.5 Model of any network against the exact ladder
    scripts/any_network.py maps an N-segment ladder with its driver onto the
    model's parameters from the ladder's modes (redacmeas/network.py) and runs
-   the model next to an exact solution of the ladder. For this design's
-   schematic network at tt the two agree within 0.003 LSB with and without
-   Tdel (largest DNL 0.190 and 0.188 LSB with Tdel, 1.675 and 1.676 LSB
-   without). For the 40 nm network of FPGA-Based Relaxation D/A Converters
-   With Parasitics-Induced Error Suppression and Digital Self-Calibration
-   (Section III.B), run with time scaled to the 100 MHz sequencer, they do not
-   agree once Tdel is short: 0.67 LSB in the model against 0.054 LSB for the
-   ladder at 3.13 ns. The model moves the target of the resistor body t_lag
-   late together with NRC, while the body of a real line starts at the pin
-   edge, so the error left after Tdel is too large by about exp(t_lag/tau1),
-   which is exp(pi^2/6), about 5, for any uniform line. At this design's Tdel
-   of 8.4 tau1 the difference is below 0.003 LSB. The fix, the body's target
-   from the pins and the late state for NRC alone, is not made. The paper's
-   own estimates (eq. 28, eq. 33) take the lag alone and read the capacitor
-   before the release shares its charge, so its mid-scale error without Tdel
-   (about -15 LSB) has the opposite sign of the released figure here
-   (+23.7 LSB on the ladder).
+   the model next to an exact solution of the ladder. The first runs used a
+   model that moved the target of the resistor body t_lag late together with
+   NRC, while the body of a real line follows the pin edge at once. For the
+   40 nm network of FPGA-Based Relaxation D/A Converters With
+   Parasitics-Induced Error Suppression and Digital Self-Calibration (Section
+   III.B), run with time scaled to the 100 MHz sequencer, the model then read
+   0.67 LSB of largest DNL against 0.054 LSB for the ladder at Tdel 3.13 ns,
+   too large by about exp(t_lag/tau1), which is exp(pi^2/6) for any uniform
+   line. The body now takes its target from the pins and only NRC lags. The
+   model reads 0.124, 0.215 and 5.77 LSB against the ladder's 0.054, 0.094 and
+   2.53 LSB at Tdel 3.13, 2.83 and 1.01 ns, a constant factor of 2.3 that is
+   not yet traced. The model has no first-mode term at NRC itself (a1/a0 is
+   -0.016 for that network), which is one term it leaves out. For this
+   design's schematic network at tt (Tdel 8.4 tau1) the model and the ladder
+   read 0.1884 and 0.1881 LSB with Tdel and 1.675 and 1.676 LSB without. The
+   paper's own estimates (eq. 28, eq. 33) take the lag alone and read the
+   capacitor before the release shares its charge, so its mid-scale error
+   without Tdel (about -15 LSB) has the opposite sign of the released figure
+   here (+23.7 LSB on the ladder).

@@ -194,7 +194,8 @@ module redac_model (
   // Network just after the last release
   real nrc_release = 0.0;
 
-  drive_t  drive    = RELEASED;
+  drive_t  drive      = RELEASED;
+  drive_t  drive_pins = RELEASED;
   realtime gap_end  = 0.0;
   realtime last_time = 0.0;
 
@@ -220,13 +221,14 @@ module redac_model (
   // ===========================================================================
   // Network over one interval
   // ===========================================================================
-  // NRC obeys dv/dt = source - rate v with the driver, the presets and the
-  // leakage. While driven, the body relaxes toward (u + v(t)) / 2 with tau1, and
+  // NRC obeys dv/dt = source - rate v with the driver as NRC sees it t_lag
+  // late, the presets and the leakage. While the pins drive, the body relaxes
+  // toward (u + v(t)) / 2 with tau1, u taken from the pins, and
   // with v(t) = settled + (v0 - settled) exp(-rate t) its closed form is
   //   p(t) = p_inf + (p0 - p_inf) exp(-b t) + s (exp(-rate t) - exp(-b t)) / (b - rate)
 
-  function automatic void advance_network(input drive_t state, input real dt);
-    real u, tau0, rate, source, settled;
+  function automatic void advance_network(input drive_t state, input drive_t pins, input real dt);
+    real u, tau0, rate, source, settled, u_body;
     real body_rate, body_source, body_settled, swing, body_decay;
 
     if (dt <= 0.0)
@@ -255,11 +257,19 @@ module redac_model (
       body_source += vref / tau_prer;
     end
 
-    if (state != RELEASED) begin
-      settled      = source / rate;
+    // The body is driven from the pins and only NRC lags, so in the first
+    // t_lag of a drive from release NRC is taken as still
+    if (pins != RELEASED) begin
+      u_body = (pins == HIGH) ? vref : 0.0;
+      if (state != RELEASED) begin
+        settled = source / rate;
+        swing   = (nrc - settled) / (2.0 * tau1);
+      end else begin
+        settled = nrc;
+        swing   = 0.0;
+      end
       body_rate   += 1.0 / tau1;
-      body_source += (u + settled) / (2.0 * tau1);
-      swing        = (nrc - settled) / (2.0 * tau1);
+      body_source += (u_body + settled) / (2.0 * tau1);
       body_settled = body_source / body_rate;
       body_decay   = $exp(-body_rate * dt);
       if (body_rate - rate > 1.0e-9 * body_rate)
@@ -319,10 +329,10 @@ module redac_model (
       // The break-before-make gap leaves the network released
       if (gap_end > last_time) begin
         gap_stop = (now < gap_end) ? now : gap_end;
-        advance_network(RELEASED, seconds(gap_stop - last_time));
-        advance_network(drive, seconds(now - gap_stop));
+        advance_network(RELEASED, RELEASED, seconds(gap_stop - last_time));
+        advance_network(drive, drive_pins, seconds(now - gap_stop));
       end else begin
-        advance_network(drive, seconds(now - last_time));
+        advance_network(drive, drive_pins, seconds(now - last_time));
       end
       advance_output(seconds(now - last_time));
       if (csmp_q)
@@ -350,6 +360,7 @@ module redac_model (
     // current at once, so it is taken from the pins.
     if (DRVH && DRVL)
       $error("redac_model: DRVH and DRVL both high at %0t", $realtime);
+    drive_pins = DRVH ? HIGH : DRVL ? LOW : RELEASED;
     if (!DRVH && !DRVL)
       next_drive = RELEASED;
     else

@@ -2,8 +2,11 @@
 # ------------------------------------------------------------------------------
 # model_plots.py  Datasheet plots of INL, DNL and spectrum
 # ------------------------------------------------------------------------------
-# Writes doc/img/inl_dnl.png and doc/img/sndr_tt.png from the nominal model runs
-# that make inl-sweep leaves in build/inl_sweep.
+# Writes doc/img/inl_dnl.png from the nominal model runs that make inl-sweep
+# leaves in build/inl_sweep, and doc/img/sndr_tt.png from one model bench run
+# at tt, with the output noise that the run estimated.
+import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -28,11 +31,7 @@ def read_rows(path):
     return rows
 
 
-def main(argv):
-    sweep = Path(argv[0]) if argv else ROOT / "build" / "inl_sweep"
-    target = ROOT / "doc" / "img"
-    target.mkdir(parents=True, exist_ok=True)
-
+def linearity_plot(sweep, target):
     figure, (inl_axis, dnl_axis) = plt.subplots(2, 1, figsize=(7, 5), dpi=100, sharex=True)
     tables = {}
     for corner in CORNERS:
@@ -52,18 +51,46 @@ def main(argv):
     figure.savefig(target / "inl_dnl.png")
     plt.close(figure)
 
-    sndr, spectrum = model.sndr_db(tables["tt"])
+
+def noise_of(run):
+    """Output noise of one held sample that the model bench printed, in V."""
+    found = re.findall(r"^fit_out_noise_uv = (\S+)$", (run / "command.log").read_text(), re.M)
+    if len(found) != 1:
+        sys.exit(f"model_plots: {run / 'command.log'} holds {len(found)} output noise figures, one expected")
+    return float(found[0]) * 1e-6
+
+
+def spectrum_plot(run, target):
+    noise = noise_of(run)
+    table = model.transfer(read_rows(run / "codes.out"))
+    sndr, spectrum = model.sndr_db(table, noise_rms=noise)
     power = 10 * np.log10(spectrum / spectrum.max() + 1e-30)
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
     axis.plot(np.arange(len(power)), power, lw=0.6)
     axis.set_xlabel("bin (4096 samples, 127 cycles)")
     axis.set_ylabel("power (dBc)")
     axis.set_ylim(-140, 5)
-    axis.set_title(f"Full-scale sine through the static transfer at tt, SNDR {sndr:.1f} dB, no noise", fontsize=9)
+    axis.set_title(f"Full-scale sine at tt with {noise * 1e6:.0f} uV rms output noise (estimate), "
+                   f"SNDR {sndr:.1f} dB", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(target / "sndr_tt.png")
     plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Datasheet plots of INL, DNL and spectrum")
+    parser.add_argument("--sweep", type=Path, help="folder of a make inl-sweep run")
+    parser.add_argument("--spectrum", type=Path, help="run folder of the model bench at tt")
+    args = parser.parse_args(argv)
+    if not args.sweep and not args.spectrum:
+        parser.error("give --sweep, --spectrum or both")
+    target = ROOT / "doc" / "img"
+    target.mkdir(parents=True, exist_ok=True)
+    if args.sweep:
+        linearity_plot(args.sweep, target)
+    if args.spectrum:
+        spectrum_plot(args.spectrum, target)
     return 0
 
 
