@@ -91,7 +91,9 @@ run between the sequencer and the analog blocks inside the macro.
    2,000 clocks, during which the buffer tracks the grounded network. With a
    valid word a frame starts at once (warm wake-up), and OUT carries the code
    after about 208 us at tt. Otherwise the period search runs first (cold
-   wake-up), with OUT near VSSA.
+   wake-up), with OUT near VSSA. After either wake-up OEN stays open until HLD
+   has been closed for 300 clocks, as in every frame, so OUT stays on its load
+   at VSSA until the buffer has settled in hold.
 
 3.3 Period search
    The search is a binary search of 12 steps over M from 2048 to 6143 half
