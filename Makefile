@@ -8,7 +8,7 @@ COSIM   := build/cosim/redac_cosim.so
 RTL     := rtl/redac_seq.sv rtl/redac_word.sv
 HOST    := benches/cosim/redac_host.sv
 
-.PHONY: all cosim typ test pytest logic-quick layout signoff corners core model inl-sweep any-network clean
+.PHONY: all cosim typ test pytest logic-quick layout signoff corners core model inl-sweep any-network stress clean
 
 all: cosim
 
@@ -86,6 +86,10 @@ model: layout
 
 inl-sweep: layout
 	$(PYTHON) scripts/inl_sweep.py
+
+# Device voltages at ff_hot, outside sign-off
+stress: $(COSIM) layout
+	signoff sim benches/stress.toml stress --corner ff_hot --out build/stress
 
 # A network from tests/cases/networks.toml, or any given by ARGS
 CASE ?= redac_tt

@@ -393,19 +393,40 @@ corner named, on the schematic.
    wake-up and then moved.
 
 8.4 Device voltages
-   benches/stress.sp runs a cold wake-up, a frame, a power-down and a warm
-   wake-up, and redacmeas/stress.py reads the largest gate-source, gate-drain
-   and drain-source voltage and body forward bias of every device of the
-   driver and the sample-hold. No rating for 1.8 V devices is in the kit files
-   on this machine, so the line used is the highest supply, 1.98 V. On the
-   schematic at ff_hot the gate-discharge cascode nodes of the driver
-   (casc_high, casc_low) floated to 4.0 V with 1 fF of wiring and 5.7 V
-   without, so xgd_high and xgd_low saw up to 4 V across drain and source. The
-   middle nodes of the 20 um PMOS stack of the well delay in the sample-hold
-   were driven by the solver to -106 V for a few points at a falling edge of
-   HLD, which is a numerical excursion of a node of almost no capacitance, and
-   up to 0.67 V above VDDA at the rising edge, where the gate charge of the
-   long devices lifts them until their junctions conduct.
+   benches/stress.sp runs a cold wake-up with its search, a frame, a
+   power-down and a warm wake-up with two frames (make stress, at ff_hot).
+   redacmeas/stress.py reads the largest gate-source, gate-drain and
+   drain-source voltage and body forward bias of every MOS device of the
+   driver and the sample-hold from the netlists that were simulated, and
+   fails unless every kind of event is in the record. No rating for 1.8 V
+   devices is in the kit files on this machine (the kit's limit parameters
+   cover only its 20 V devices), so the line used is the highest supply,
+   1.98 V.
+
+   The first run on the schematic found the gate-discharge cascode nodes of
+   the driver (casc_high, casc_low) floating to 4.0 V with 1 fF of wiring and
+   5.7 V without, and keepers to VDDA now hold them at 2.0 to 2.1 V. With
+   trapezoidal integration and 0.5 ns steps every inverter output rang up to
+   0.35 V above the supply. The bench now uses gear integration.
+
+   The run on the extracted core and the schematic sample-hold, buffer,
+   comparator and bias at ff_hot (signoff sim, 7.5 to 13 minutes, 86 driver
+   and 73 sample-hold devices) gave these figures. In the driver the largest
+   is 2.22 V across xndl2 and xgd_ref, where enb_ref_late is lifted 0.24 V
+   above VDDA for 1.4 ns. Other inverter outputs overshoot by up to 0.19 V
+   for about 0.15 ns. The n-well of xpc_ref falls 412 mV below its drain, and
+   the middle nodes of the PREG and low-side stacks dip to -0.32 and -0.28 V.
+   In the sample-hold the middle nodes of the 20 um PMOS stack of the well
+   delay reach -13.5 V at power-down entry and -106.4 V at a falling edge of
+   HLD, and rise 0.67 V above VDDA at the rising edges. A run of the
+   power-down part at reltol 1e-5 and chgtol 1e-16 moved them by less than
+   0.1 V, so they are not step errors. They come from the quasi-static charge
+   model of a 20 um channel on nodes of almost no capacitance and are not
+   taken as physical voltages. Apart from them the sample-hold reaches
+   2.44 V, as ta1 is kicked 0.46 V below VSSA for 0.1 ns. At the warm wake-up
+   the isolated p-well pwo sits on BOUT at 0.54 V while BIN is near 0 V,
+   which forward-biases the BIN junctions of xsbn and xs3 by 0.53 V for
+   180 ns. That is a design fault of the sample-hold, not yet mended.
 
 9 Drawn core
 ------------

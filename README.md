@@ -92,12 +92,13 @@ The make targets are listed in the following table.
 | `make corners` | conv at tt, ss_cold and ff_hot, nominal and five mismatch samples each, recorded in `doc/results/corners.csv` |
 | `make model` | the model bench at tt: fits the model from block runs of the extracted core, the sample-hold and the buffer, runs it over every code, and prints INL, DNL, SNDR and the agreement with transistors |
 | `make inl-sweep` | the model bench at every corner with five mismatch samples, recorded in `doc/results/inl_sweep.csv` |
+| `make stress` | the device-voltage run at ff_hot: largest terminal voltages and well forward bias of every device in the driver and the sample-hold |
 | `make any-network` | the model of any RC network (`CASE=` a case of `tests/cases/networks.toml`, `ARGS=` further options), with and without Tdel (below) |
 | `make test` | pytest, the sequencer and word testbenches, the layout, then `signoff run` on every configuration in `signoff/`, side by side |
 
 `make any-network` runs `scripts/any_network.py`, which maps an N-segment RC network and its driver onto the macro model from the modes of the ladder (`redacmeas/network.py`), runs the model with the sequencer over codes 16 to 1008 with Tdel and with Tdel = 0 at one word, and prints the same figures for an exact solution of the ladder as a check. A network is a case of `tests/cases/networks.toml` (`CASE=redac_tt`, `redac_budget` or `paper_40nm`) or is given by `--resistance`, `--capacitance`, `--parasitic`, `--r-high`, `--r-low`, `--segments` and `--delay` in clocks. The default word is the first whose trial H is not below its trial L, as the search stores it without offset; `--word` sets it, and `--exact-word` scales time for networks too fast for the 100 MHz clock. The driver and output path are ideal, so the figures are those of the network alone (model). For `CASE=redac_tt` it printed word 3308, largest DNL 0.188 LSB and INL 0.100 LSB with Tdel, and 1.675 and 0.844 LSB with Tdel = 0 (the ladder: 0.188, 0.100, 1.676 and 0.845 LSB). After a short Tdel the model's error is 2.3 times the ladder's (design notes, 11.5).
 
-CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the path, prints `signoff/pending` and calls `make test`. The crossings of the ranges are run outside CI by `python3 scripts/crossings.py`, which writes `doc/results/crossings.csv`, and the device-voltage run by `signoff sim` on `benches/stress.sp` (design notes, 8.4).
+CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the path, prints `signoff/pending` and calls `make test`. The crossings of the ranges are run outside CI by `python3 scripts/crossings.py`, which writes `doc/results/crossings.csv`, and the device-voltage run by `make stress` (`benches/stress.sp` with `benches/stress.toml`, design notes, 8.4).
 
 That `.ci/run` took 79 minutes of wall time on 8 cores, one ngspice thread a run, far above the 30 minutes that CI aims at. `signoff/redac_core.toml` took 10 minutes of it beside the other configuration and ended SIGNOFF PASS. The stock flow on the sequencer alone took 46 minutes on two threads (2,743 s) and sets the length of the run, since it starts after the rows ahead of it in the locked list. In that run each whole-circuit conversion took 10 to 15 minutes, the model bench 5 to 11 minutes a corner and sample, and the sample-hold bench 1 to 2 minutes, with the cores shared by every run. Device bypass in the conversion and wake-up benches and a 50 ns step cap in the sample-hold bench (design notes, 7.4) cut the conversion runs by a quarter and the sample-hold runs by three quarters. `make corners` took 38 minutes and `make inl-sweep` 26 minutes, each in a fresh clone.
 
