@@ -189,7 +189,7 @@ bench at the three corners. The findings and their cover are listed below.
      - Bootstrapped gates over thin-oxide devices and forward-biased precharge wells were bounded by no row.
      - medium
      - A device-voltage run prints the largest terminal voltages and body forward bias of every device in the driver and the sample-hold. It found the gate-discharge cascode nodes of the driver floating to 4 to 5.7 V, and keepers to VDDA now hold them at 2.0 to 2.1 V.
-     - ``benches/stress.sp`` with ``redacmeas/stress.py`` at ff_hot, recorded in the design notes (8.4); listed as ``device_voltages`` while figures above the supply remain.
+     - ``make stress`` (``benches/stress.sp`` with ``redacmeas/stress.py``) at ff_hot, recorded in the design notes (8.4); listed as ``device_voltages`` while figures above the supply remain.
    * - C12
      - The search covered words up to 6143 but a frame held only about 4797, and the frame doubled above that.
      - low
