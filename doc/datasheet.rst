@@ -112,7 +112,7 @@ run between the sequencer and the analog blocks inside the macro.
 -----------------
 
 The figures in the following table come from ``.ci/run`` in a fresh clone on
-commit a50fa2e. The driver and the RC network are simulated as their extracted
+commit 2a22f38. The driver and the RC network are simulated as their extracted
 layouts, the other blocks as schematics with estimated wire loads, and the
 model is fitted from runs of those netlists. Least and greatest are over tt,
 ss_cold and ff_hot, and over the mismatch samples where a row names them. The
@@ -121,31 +121,36 @@ last column gives the source of each row.
 ======================================  =======  ======  =======  ========  ===========  =========
 Figure                                  Limit    Least   Typical  Greatest  Unit         Source
 ======================================  =======  ======  =======  ========  ===========  =========
-Mid-scale DNL, calibrated               0.6      0.007   0.047    0.269     LSB          extracted
-Mid-scale DNL with Tdel = 0                      1.64    1.85     2.06      LSB          extracted
-INL, codes 16 to 1008                   1        0.033   0.033    0.122     LSB          model
-Model against transistors, 511/512      0.5      0.139   0.152    0.216     LSB          model
-SNDR, full-scale sine, no noise         >= 58    61.60   61.69    61.69     dB           model
+Mid-scale DNL, calibrated               0.6      0.009   0.040    0.130     LSB          extracted
+Mid-scale DNL with Tdel = 0                      1.63    1.85     2.06      LSB          extracted
+INL, codes 16 to 1008                   1        0.025   0.104    0.104     LSB          model
+Model against transistors, 511/512      0.5      0.139   0.151    0.216     LSB          model
+SNDR, full-scale sine, output noise     >= 58    55.37   56.41    57.45     dB           model
+SNDR, full-scale sine, no noise                  61.65   61.65    61.69     dB           model
+Output noise, one held sample                    295     351      413       uV rms       estimate
+Comparator noise, input-referred                 20.1    28.6     40.6      uV rms       estimate
 End-point deviation, codes 16 to 1008   1        0.032   0.061    3.25      LSB          extracted
 Gain, (V(1008) - V(16)) / 992 LSB       >= 0.95          0.9945             tt           extracted
-Warm wake-up to 0.5 LSB, code 1008      300      176.6   208.5    251.8     us           extracted
+Warm wake-up to 0.5 LSB, code 1008      300      176.7   208.5    251.9     us           extracted
 Supply current at 4 kS/s, VREF incl.    60               23.5               uA           extracted
 Power-down current, ff_hot              0.5                       0.023     uA           extracted
 Buffer phase margin                     >= 55    63.8    68.0     68.4      deg          schematic
 Leakage into NRC, ff_hot                100                       60.7      pA           extracted
 R_H - R_L of the driver                 400      46      46       111       Ohm          extracted
 Break-before-make gap                   1        0.34    0.47     0.76      ns           extracted
-Tdel over tau1 of the network           >= 5     5.89    7.59     10.14                  extracted
+Tdel over tau1 of the network           >= 5     5.89    7.62     10.14                  extracted
 Hold droop over one frame, nominal      78       1.4     1.4      11.8      uV           schematic
 Hold droop, eight samples at ff_hot     78       138.2            3293      uV           schematic
-Period word                                      2838    3472     4220      half clocks  extracted
+Period word                                      2839    3472     4220      half clocks  extracted
 ======================================  =======  ======  =======  ========  ===========  =========
 
 The end-point deviation of 3.25 LSB and the hold droop with mismatch are
-unmet; both follow the buffer's track offset (section 7). Output noise has not
-been estimated. The stored word holds only at the temperature of its search,
-and a fixed word moves the mid-scale DNL by 0.25 to 0.50 LSB/K (section 5).
-CAL starts a new search.
+unmet, and both follow the buffer's track offset (section 7). The SNDR with
+the output noise misses the 58 dB stretch line, which gates nothing. The two
+noise rows are estimates from .noise, because ngspice has no periodic noise
+analysis (section 5). The stored word holds only at the temperature of its
+search, and a fixed word moves the mid-scale DNL by 0.25 to 0.50 LSB/K
+(section 5). CAL starts a new search.
 
 5 Linearity
 -----------
@@ -187,17 +192,35 @@ model words match the conv runs of the whole circuit (3472, 4220 and 2840 or
 
 .. image:: img/inl_dnl.png
 
+The model bench estimates the noise of one held output sample and the
+comparator's decision noise from .noise at each corner and sample. The
+sample carries kT/Crc of the network at release, the noise that the buffer
+leaves on Ch at the end of track, and the noise at OUT in hold. The track
+term is the largest, because the buffer's closed-loop band in track is wide
+and leaves about ten times kT/Ch on Ch. The figures in the following table
+come from the same sign-off run as section 4, on nominal devices.
+
+==========================================  =====  =======  ======  ======
+Figure (estimate from .noise)               tt     ss_cold  ff_hot  Unit
+==========================================  =====  =======  ======  ======
+Output noise, one held sample               351    295      413     uV rms
+Comparator noise, input-referred            28.6   20.1     40.6    uV rms
+SNDR with the output noise (model)          56.41  57.45    55.37   dB
+SNDR without noise (model)                  61.65  61.69    61.69   dB
+==========================================  =====  =======  ======  ======
+
 The spectrum of a coherent full-scale sine of 4,096 samples (127 cycles)
-through the static transfer at tt is shown below. No output noise is added,
-because the noise estimate from .noise has not been made, so the SNDR is that
-of the quantiser and the static errors alone.
+through the transfer at tt, with the output noise added as seeded white
+samples, is shown below. It is drawn by ``scripts/model_plots.py`` from the
+model bench run at tt of the same sign-off run.
 
 .. image:: img/sndr_tt.png
 
 The model does not reproduce every transistor result. Its buffer is an offset
 in track and in hold and a floor from a DC run, so it misses the error at
-code 16 that the whole circuit shows for one mismatch sample (2.98 LSB at tt,
-section 7), and the comparator's offset, noise and kickback are not fitted.
+code 16 that the whole circuit shows for one mismatch sample (2.92 LSB at tt,
+section 7). The comparator's offset comes from a trip run and its noise from
+.noise, while its kickback and the sharing of Ccal are not fitted.
 
 6 Layout
 --------
@@ -236,8 +259,13 @@ conversion after a full-scale step is off by up to 0.45 LSB.
 
 The model takes the buffer as an offset in track and in hold and a floor from
 a DC run, so it misses the code-16 error above and reads an INL of 0.04 LSB
-for the sample whose four codes miss the line by 2.98 LSB on transistors. The
-comparator's offset, noise and kickback are not fitted, and the output noise
-has not been estimated, so the SNDR holds no noise. After a wake-up OEN closes
-on the same clock as HLD, so OUT is connected before the buffer has settled in
-hold. Every unmet row stands in the pending list of the project.
+for the sample whose four codes miss the line by 2.92 LSB on transistors. The
+comparator's kickback and the sharing of Ccal are not fitted. The output
+noise estimate, 295 to 413 uV rms for one held sample, is mostly the buffer's
+noise frozen on Ch in track, and with it the SNDR is 55.4 to 57.5 dB. With a
+short Tdel the model of an arbitrary network reads 2.3 times the error of the
+exact ladder, while for this network the two agree within 0.001 LSB. The
+device-voltage run at ff_hot reads up to 2.22 V in the driver and 2.44 V in
+the sample-hold against the 1.98 V supply, and at a warm wake-up a p-well of
+the sample-hold forward-biases the BIN junctions by 0.53 V for 180 ns. Every
+unmet row stands in the pending list of the project.
