@@ -35,7 +35,7 @@ done
 rm -rf "$work"
 mkdir -p "$work"
 start=$(date +%s)
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=4 \
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=8 \
   > "$log" 2>&1
 status=$?
 echo "flow: make ended with exit $status after $(( $(date +%s) - start )) s, log $log"
