@@ -100,9 +100,9 @@ The make targets are listed in the following table.
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the path, prints `signoff/pending` and calls `make test`. The crossings of the ranges are run outside CI by `python3 scripts/crossings.py`, which writes `doc/results/crossings.csv`, and the device-voltage run by `make stress` (`benches/stress.sp` with `benches/stress.toml`, design notes, 8.4).
 
-That `.ci/run` took 75 minutes (4,473 s) of wall time on 8 cores, one ngspice thread a run, far above the 30 minutes that CI aims at. `signoff/redac_core.toml` took 7 minutes of it (419 s) beside the other configuration and ended SIGNOFF PASS. `signoff/redac.toml` took 73 minutes (4,386 s), of which the planted faults took 12 minutes. The stock flow on the sequencer took 40 minutes on four threads (2,393 s) and sets the length of the run, since it starts about 23 minutes in, after the rows ahead of it in the locked list; outside CI, beside fewer runs, it took 22 minutes on four threads. In that run each whole-circuit conversion took 11 to 15 minutes, the model bench 7 to 9 minutes a corner and sample, the wake-up bench 9 to 10 minutes and the sample-hold bench 1 to 2 minutes, with the cores shared by every run. Device bypass in the conversion and wake-up benches and a 50 ns step cap in the sample-hold bench (design notes, 7.4) cut the conversion runs by a quarter and the sample-hold runs by three quarters. `make corners` took 38 minutes and `make inl-sweep` 26 minutes, each in a fresh clone.
+A second `.ci/run` in a fresh clone on commit e316812, which adds the new device-voltage post with its tests and runs the flow on eight threads, gave the same figures and took 59 minutes (3,523 s) of wall time on 8 cores, one ngspice thread a run, far above the 30 minutes that CI aims at. `signoff/redac_core.toml` took 6 minutes of it (344 s) beside the other configuration and ended SIGNOFF PASS. `signoff/redac.toml` took 58 minutes (3,459 s), of which the planted faults took 12 minutes. The stock flow on the sequencer took 31 minutes (1,855 s) and sets the length of the run, since it starts about 15 minutes into the rows, after those ahead of it in the locked list. In that run each whole-circuit conversion took 9 to 14 minutes, the model bench 5 to 7 minutes a corner and sample, the wake-up bench 6 to 7 minutes and the sample-hold bench 1.5 to 2.5 minutes, with the cores shared by every run. On 2a22f38, with the flow on four threads, `.ci/run` took 75 minutes (4,473 s) and the flow 40 minutes. Device bypass in the conversion and wake-up benches and a 50 ns step cap in the sample-hold bench (design notes, 7.4) cut the conversion runs by a quarter and the sample-hold runs by three quarters. `make corners` took 38 minutes and `make inl-sweep` 26 minutes, each in a fresh clone.
 
-That run ended SIGNOFF OPEN for `signoff/redac.toml`, with every failed item on the pending list, and SIGNOFF PASS for `signoff/redac_core.toml`; `.ci/run` exited 0. All three planted faults of `signoff/redac.toml` and the one of `signoff/redac_core.toml` were caught.
+Both runs ended SIGNOFF OPEN for `signoff/redac.toml`, with every failed item on the pending list, and SIGNOFF PASS for `signoff/redac_core.toml`, and `.ci/run` exited 0. All three planted faults of `signoff/redac.toml` and the one of `signoff/redac_core.toml` were caught.
 
 ## 4 Layout of the sources
 
