@@ -16,7 +16,8 @@ SAMPLES = 5
 CONFIG = "signoff/redac.toml"
 FIGURES = ["word_found", "inl_max_lsb", "dnl_max_lsb", "dnl_mid_lsb", "inl_nodelay_lsb", "dnl_nodelay_lsb",
            "dnl_mid_drift_lsb_per_k", "step_error_max_lsb", "sndr_db", "transistor_dnl_mid_lsb",
-           "match_mid_lsb", "r_diff_kohm", "fit_tau0_h", "fit_tau0_l", "fit_tau1", "fit_vos_track"]
+           "match_mid_lsb", "r_diff_kohm", "fit_tau0_h", "fit_tau0_l", "fit_tau1", "fit_vos_track",
+           "sndr_static_db", "fit_out_noise_uv", "fit_comp_noise_uv", "fit_comp_offset"]
 FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 
 
