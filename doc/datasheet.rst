@@ -159,36 +159,43 @@ The INL and DNL over codes 16 to 1008 come from the real-number model of the
 macro (``model/redac_model.sv``) run with the sequencer over every code, two
 frames each, at the word that the model's own search finds. Its parameters
 are fitted at each corner and sample from transistor runs of the extracted
-core, the sample-hold and the buffer (``scripts/model_bench.py``). The figures
-in the following table come from ``make inl-sweep`` in a fresh clone on commit
-8f81c9f, nominal devices and five mismatch samples at each corner
-(``doc/results/inl_sweep.csv``). INL and DNL are taken against the line
-through codes 16 and 1008.
+core, the sample-hold, the buffer and the comparator
+(``scripts/model_bench.py``). The figures in the following table come from
+``make inl-sweep`` in a fresh clone on commit aeaa3b0, nominal devices and
+five mismatch samples at each corner (``doc/results/inl_sweep.csv``, 18 runs
+in 28 minutes). INL and DNL are taken against the line through codes 16 and
+1008.
 
 ==========================================  ======  =============  =============  =============  ======
 Figure (model)                              Limit   tt             ss_cold        ff_hot         Unit
 ==========================================  ======  =============  =============  =============  ======
-INL, codes 16 to 1008                       1       0.033-0.096    0.017-0.071    0.013-0.131    LSB
-Largest DNL                                         0.035-0.167    0.022-0.121    0.019-0.236    LSB
-INL with Tdel = 0, same word                        1.13-1.19      1.10-1.16      1.10-1.22      LSB
-Largest DNL with Tdel = 0                           2.24-2.35      2.19-2.30      2.19-2.42      LSB
+INL, codes 16 to 1008                       1       0.036-0.104    0.004-0.062    0.013-0.061    LSB
+Largest DNL                                         0.041-0.174    0.007-0.113    0.012-0.092    LSB
+INL with Tdel = 0, same word                        1.04-1.16      1.06-1.13      1.06-1.13      LSB
+Largest DNL with Tdel = 0                           2.03-2.30      2.11-2.26      2.08-2.24      LSB
 First conversion after a code step                  0.117-0.122    0.110-0.115    0.129-0.134    LSB
-Mid-scale DNL drift, fixed word                     0.357          0.252          0.496          LSB/K
-SNDR, full-scale sine, no noise             >= 58   61.64-61.69    61.66-61.69    61.59-61.69    dB
-Model against transistors, codes 511/512    0.5     0.147-0.152    0.129-0.140    0.213-0.265    LSB
-Period word found by the model                      3468-3477      4214-4225      2837-2844      half clocks
+Mid-scale DNL drift, fixed word                     0.357-0.358    0.252          0.495-0.496    LSB/K
+SNDR, full-scale sine, output noise         >= 58   56.29-56.53    57.26-57.58    55.28-55.43    dB
+SNDR, full-scale sine, no noise                     61.65-61.69    61.68-61.70    61.68-61.69    dB
+Output noise, one held sample (estimate)            345-358        288-305        409-418        uV rms
+Comparator noise (estimate)                         28.1-28.7      19.7-20.2      40.2-40.9      uV rms
+Model against transistors, codes 511/512    0.5     0.147-0.151    0.129-0.140    0.213-0.266    LSB
+Period word found by the model                      3467-3476      4214-4225      2836-2844      half clocks
 ==========================================  ======  =============  =============  =============  ======
 
 The largest DNL sits at mid-scale and smaller ones at the other major
 transitions (256, 768, 128 and so on), the pattern of a bit period that the
-half-clock grid misses by a fraction. It is largest at ff_hot, where tau0 is
-shortest and one half clock is the largest share of a bit (figure below). The step rows compare the first conversion
+half-clock grid misses by a fraction. Its size follows how far the stored
+word falls from the ideal bit period, so it is largest at tt in this run
+(0.174 LSB nominal), where the comparator offset moved the model's word to
+3471 (figure below). The step rows compare the first conversion
 after steps of 1 to 496 codes up and down from code 512 with the second
 conversion of the same code. The drift takes tau0 of the high drive at 5 K
 below and above the corner from the same core run and keeps the word, so it
 is the error of a word found at one temperature and used at another. The
-model words match the conv runs of the whole circuit (3472, 4220 and 2840 or
-2841 at tt, ss_cold and ff_hot).
+nominal model words are within one half clock of the conv runs of the whole
+circuit in the sign-off run (3471, 4220 and 2840 against 3472, 4219 and 2840
+at tt, ss_cold and ff_hot).
 
 .. image:: img/inl_dnl.png
 

@@ -54,7 +54,7 @@ The following table gives the rows of the specification and the worst case over 
 | Stock flow on sky130hd, routing DRC, antenna and unrouted nets | none | 0 | slow and fast | flow |
 | Stock flow, worst setup and hold slack at 100 MHz, 5 % derate | at least 0 ns | setup +0.087 ns, hold +0.166 ns | slow (setup), fast (hold) | flow |
 
-The calibrated words were 3472, 4219 and 2840 half clocks at tt, ss_cold and ff_hot, and the model's own search found 3471, 4220 and 2840. At ss_cold the whole circuit found 4219 where the earlier run on a50fa2e found 4220, and with the word one half clock lower its mid-scale DNL rose from 0.044 to 0.130 LSB. At tt code 16 converts to 12.53 mV, 511 to 397.06 mV, 512 to 397.87 mV and 1008 to 783.23 mV (`make corners`). The gain includes the uniform loss of 0.36 % that Tdel causes. With Tdel = 0 at the same word the mid-scale DNL is 1.63 to 2.06 LSB in the whole circuit over the corners and samples, and the model gives an INL of 1.10 to 1.22 LSB and a largest DNL of 2.19 to 2.42 LSB (`make inl-sweep`), which is the parasitic error that the delay removes. A word found at one temperature moves the mid-scale DNL by 0.25, 0.36 and 0.50 LSB per kelvin at ss_cold, tt and ff_hot (model). The output noise of one held sample, estimated from .noise, is 295 to 413 uV rms over the corners, and the comparator's input-referred noise 20 to 41 uV rms (model bench). The INL and DNL curves and the spectrum are in the datasheet.
+The calibrated words were 3472, 4219 and 2840 half clocks at tt, ss_cold and ff_hot, and the model's own search found 3471, 4220 and 2840. At ss_cold the whole circuit found 4219 where the earlier run on a50fa2e found 4220, and with the word one half clock lower its mid-scale DNL rose from 0.044 to 0.130 LSB. At tt code 16 converts to 12.53 mV, 511 to 397.06 mV, 512 to 397.87 mV and 1008 to 783.23 mV (`make corners`). The gain includes the uniform loss of 0.36 % that Tdel causes. With Tdel = 0 at the same word the mid-scale DNL is 1.63 to 2.06 LSB in the whole circuit over the corners and samples, and the model gives an INL of 1.04 to 1.16 LSB and a largest DNL of 2.03 to 2.30 LSB (`make inl-sweep` on aeaa3b0), which is the parasitic error that the delay removes. A word found at one temperature moves the mid-scale DNL by 0.25, 0.36 and 0.50 LSB per kelvin at ss_cold, tt and ff_hot (model). The output noise of one held sample, estimated from .noise, is 295 to 413 uV rms over the corners, and the comparator's input-referred noise 20 to 41 uV rms (model bench). The INL and DNL curves and the spectrum are in the datasheet.
 
 The project's own rows are given in the following table, from the same run.
 
@@ -100,7 +100,7 @@ The make targets are listed in the following table.
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the path, prints `signoff/pending` and calls `make test`. The crossings of the ranges are run outside CI by `python3 scripts/crossings.py`, which writes `doc/results/crossings.csv`, and the device-voltage run by `make stress` (`benches/stress.sp` with `benches/stress.toml`, design notes, 8.4).
 
-A second `.ci/run` in a fresh clone on commit e316812, which adds the new device-voltage post with its tests and runs the flow on eight threads, gave the same figures and took 59 minutes (3,523 s) of wall time on 8 cores, one ngspice thread a run, far above the 30 minutes that CI aims at. `signoff/redac_core.toml` took 6 minutes of it (344 s) beside the other configuration and ended SIGNOFF PASS. `signoff/redac.toml` took 58 minutes (3,459 s), of which the planted faults took 12 minutes. The stock flow on the sequencer took 31 minutes (1,855 s) and sets the length of the run, since it starts about 15 minutes into the rows, after those ahead of it in the locked list. In that run each whole-circuit conversion took 9 to 14 minutes, the model bench 5 to 7 minutes a corner and sample, the wake-up bench 6 to 7 minutes and the sample-hold bench 1.5 to 2.5 minutes, with the cores shared by every run. On 2a22f38, with the flow on four threads, `.ci/run` took 75 minutes (4,473 s) and the flow 40 minutes. Device bypass in the conversion and wake-up benches and a 50 ns step cap in the sample-hold bench (design notes, 7.4) cut the conversion runs by a quarter and the sample-hold runs by three quarters. `make corners` took 38 minutes and `make inl-sweep` 26 minutes, each in a fresh clone.
+A second `.ci/run` in a fresh clone on commit e316812, which adds the new device-voltage post with its tests and runs the flow on eight threads, gave the same figures and took 59 minutes (3,523 s) of wall time on 8 cores, one ngspice thread a run, far above the 30 minutes that CI aims at. `signoff/redac_core.toml` took 6 minutes of it (344 s) beside the other configuration and ended SIGNOFF PASS. `signoff/redac.toml` took 58 minutes (3,459 s), of which the planted faults took 12 minutes. The stock flow on the sequencer took 31 minutes (1,855 s) and sets the length of the run, since it starts about 15 minutes into the rows, after those ahead of it in the locked list. In that run each whole-circuit conversion took 9 to 14 minutes, the model bench 5 to 7 minutes a corner and sample, the wake-up bench 6 to 7 minutes and the sample-hold bench 1.5 to 2.5 minutes, with the cores shared by every run. On 2a22f38, with the flow on four threads, `.ci/run` took 75 minutes (4,473 s) and the flow 40 minutes. Device bypass in the conversion and wake-up benches and a 50 ns step cap in the sample-hold bench (design notes, 7.4) cut the conversion runs by a quarter and the sample-hold runs by three quarters. `make corners` took 38 minutes (on 3cb136f) and `make inl-sweep` 28 minutes (on aeaa3b0), each in a fresh clone.
 
 Both runs ended SIGNOFF OPEN for `signoff/redac.toml`, with every failed item on the pending list, and SIGNOFF PASS for `signoff/redac_core.toml`, and `.ci/run` exited 0. All three planted faults of `signoff/redac.toml` and the one of `signoff/redac_core.toml` were caught.
 
