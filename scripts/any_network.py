@@ -8,7 +8,6 @@ print INL and DNL. The same figures of the ladder itself follow as a check of
 the mapping."""
 import argparse
 import math
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -135,24 +134,6 @@ def choose_word(args, values):
 
 # ---- Model --------------------------------------------------------------------
 
-def build_model(folder):
-    """The model bench's Verilator build, on two jobs."""
-    build = folder / "model_build"
-    command = ["verilator", "--binary", "--timing", "-O3", "--x-assign", "fast", "--x-initial", "fast",
-               "-j", "2", "-MAKEFLAGS", "OPT_GLOBAL=-O2 OPT_FAST=-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", "model_tb", "--Mdir", str(build), "-o", "model_tb",
-               *[str(ROOT / source) for source in model_bench.SOURCES]]
-    try:
-        with open(folder / "model_build.log", "w") as handle:
-            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise CommandError("verilator is not on the path")
-    binary = build / "model_tb"
-    if result.returncode != 0 or not binary.exists():
-        raise CommandError(f"the model did not build, see {folder / 'model_build.log'}")
-    return binary
-
-
 def print_figures(prefix, tables, vref):
     for label, names in FIGURE_NAMES.items():
         figures = model.linearity(tables[label])
@@ -193,7 +174,7 @@ def main(argv):
     print(f"word_source = {word_source}")
     print(f"word_over_tau0_h_ln2 = {word * network.HALF_CLOCK / (high.tau0 * math.log(2)):.6f}")
 
-    binary = build_model(folder)
+    binary = model_bench.build_model(folder)
     codes = list(range(model.FIRST_CODE, model.LAST_CODE + 1))
 
     # The model's own search, where the sequencer's range reaches the word

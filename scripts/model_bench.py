@@ -76,6 +76,18 @@ def pulse_pwl(name, node, windows):
     return f"v{name} {name}_s 0 pwl({' '.join(points)})\nr{name} {name}_s {node} 1k\n"
 
 
+def core_deck(title, header, netlist, controls, temp=None):
+    """Head of a deck of the extracted core, through the start of .control."""
+    temperature = f".temp {temp}\n" if temp is not None else ""
+    return f"""* {title}
+.include {header}
+.include {netlist}
+{temperature}{SUPPLIES}{controls}{CORE}.options reltol=1e-5 method=gear
+.control
+set num_threads=1
+"""
+
+
 def characterisation_deck(header, netlist, temp=None):
     """Drive high from ground, release, preset to VREF, drive low, release,
     charge pulse and leakage."""
@@ -83,17 +95,9 @@ def characterisation_deck(header, netlist, temp=None):
     controls = (pulse_pwl("drvh", "drvh", [(3 * u, 33 * u)]) +
                 pulse_pwl("drvl", "drvl", [(1 * u, 3 * u), (55 * u, 85 * u)]) +
                 pulse_pwl("preg", "preg", [(1 * u, 3 * u)]) +
-                pulse_pwl("prer", "prer", [(44 * u, 54 * u)]))
-    temperature = f".temp {temp}\n" if temp is not None else ""
-    return f"""* model characterisation of the extracted core
-.include {header}
-.include {netlist}
-{temperature}{SUPPLIES}{controls}{CORE}
-ipulse 0 nrc pulse(0 {PULSE_AMPS} 87u 1n 1n {PULSE_SECONDS} 1)
-.options reltol=1e-5 method=gear
-.control
-set num_threads=1
-save v(nrc) v(xdrv) v(vsrc) v(xnet.n8)
+                pulse_pwl("prer", "prer", [(44 * u, 54 * u)]) +
+                f"ipulse 0 nrc pulse(0 {PULSE_AMPS} 87u 1n 1n {PULSE_SECONDS} 1)\n")
+    return core_deck("model characterisation of the extracted core", header, netlist, controls, temp) + f"""save v(nrc) v(xdrv) v(vsrc) v(xnet.n8)
 tran 1n 97u 0 20n
 let nrc_h1 = -1
 let nrc_h2 = -1
@@ -179,14 +183,7 @@ def tau1_deck(header, netlist):
     controls = (pulse_pwl("prer", "prer", [(0.2 * u, 2.7 * u)]) +
                 pulse_pwl("drvl", "drvl", [(3 * u, 4 * u)]) +
                 "vdrvh drvh 0 0\nvpreg preg 0 0\n")
-    return f"""* model tau1 of the extracted core
-.include {header}
-.include {netlist}
-{SUPPLIES}{controls}{CORE}
-.options reltol=1e-5 method=gear
-.control
-set num_threads=1
-save v(nrc) v(xdrv) v(xnet.n8)
+    return core_deck("model tau1 of the extracted core", header, netlist, controls) + f"""save v(nrc) v(xdrv) v(xnet.n8)
 * tau1 from the bend at the middle of the line after the low step, less its
 * quasi-static part, as in the core testbench
 tran 0.5n 3.5u 0 0.5n
@@ -220,15 +217,7 @@ def drift_deck(header, netlist, temp):
                 pulse_pwl("drvl", "drvl", [(1 * u, 3 * u)]) +
                 pulse_pwl("preg", "preg", [(1 * u, 3 * u)]) +
                 "vprer prer 0 0\n")
-    return f"""* model drift of tau0 at {temp} C
-.include {header}
-.include {netlist}
-.temp {temp}
-{SUPPLIES}{controls}{CORE}
-.options reltol=1e-5 method=gear
-.control
-set num_threads=1
-save v(nrc) v(vsrc)
+    return core_deck(f"model drift of tau0 at {temp} C", header, netlist, controls, temp) + f"""save v(nrc) v(vsrc)
 tran 1n 19u 0 20n
 let vref_read = -1
 let nrc_h1 = -1
@@ -276,20 +265,7 @@ def comparator_deck(header, netlist):
 .include {netlist}
 .param dvin = 0
 vdda   vdda  0     {{vdd}}
-vpd    pds   0     pwl(0 {{vdd}} 0.5u {{vdd}} 0.5002u 0)
-vcsmp  csmps 0     pwl(0 {{vdd}} 4u {{vdd}} 4.0002u 0)
-vclk   clks  0     pwl(0 0 7u 0 7.0002u {{vdd}} 11u {{vdd}} 11.0002u 0)
-rpd    pds   pd    1k
-rcsmp  csmps csmp  1k
-rclk   clks  clk   1k
-vnrc   src   0     pwl(0 0 1.5u 0 1.6u 0.4 4.2u 0.4 4.3u {{0.4 + dvin}})
-rsrc   src   nrc   10k
-cnet   nrc   0     32p
-xcmp   vdda  0     nrc csmp clk q pd redac_comp
-xldn   ql    q     0    0    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xldp   ql    q     vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cldq   q     0     10f
-.options reltol=1e-5
+{model_noise.comparator_fixture("", "dvin", "0 0 7u 0 7.0002u {vdd} 11u {vdd} 11.0002u 0")}.options reltol=1e-5
 .control
 set num_threads=1
 save v(q) v(vdda)
@@ -411,11 +387,15 @@ def build_model(folder):
                "-MAKEFLAGS", "OPT_GLOBAL=-O2 OPT_FAST=-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--top-module", "model_tb", "--Mdir", str(build), "-o", "model_tb",
                *[str(ROOT / source) for source in SOURCES]]
-    with open(folder / "model_build.log", "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
+    try:
+        with open(folder / "model_build.log", "w") as handle:
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise BenchError("verilator is not on the path") from None
+    binary = build / "model_tb"
+    if result.returncode != 0 or not binary.exists():
         raise BenchError(f"the model did not build, see {folder / 'model_build.log'}")
-    return build / "model_tb"
+    return binary
 
 
 def run_model(binary, folder, name, parameters, codes, word=None, delay=None, frames=2):

@@ -181,6 +181,28 @@ echo "track_uv = $&track_uv"
 """
 
 
+def comparator_fixture(suffix, step, clock):
+    """The comparator as its bench drives it: PD released at 0.5 us, Ccal reset
+    at 0 V and sampled at the trial level until 4 us, NRC moved by step at
+    4.2 us through 10 kOhm onto 32 pF, CLK from the PWL points given, and the
+    next stage on Q. Names end in suffix, so two fixtures can share a deck."""
+    x = suffix
+    return f"""vpd{x}    pds{x}    0 pwl(0 {{vdd}} 0.5u {{vdd}} 0.5002u 0)
+vcsmp{x}  csmps{x}  0 pwl(0 {{vdd}} 4u {{vdd}} 4.0002u 0)
+vclk{x}   clks{x}   0 pwl({clock})
+rpd{x}    pds{x}    pd{x}   1k
+rcsmp{x}  csmps{x}  csmp{x} 1k
+rclk{x}   clks{x}   clk{x}  1k
+vnrc{x}   src{x}    0 pwl(0 0 1.5u 0 1.6u {TRIAL_LEVEL} 4.2u {TRIAL_LEVEL} 4.3u {{{TRIAL_LEVEL} + {step}}})
+rsrc{x}   src{x}    nrc{x}  10k
+cnet{x}   nrc{x}    0       32p
+xcmp{x}   vdda      0       nrc{x} csmp{x} clk{x} q{x} pd{x} redac_comp
+xldn{x}   ql{x}     q{x}    0    0    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xldp{x}   ql{x}     q{x}    vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cldq{x}   q{x}      0       10f
+"""
+
+
 def comparator_noise_deck(header, netlist):
     """StrongARM input noise in its integration phase, weighted by the window
     that a transient of the same block measures."""
@@ -200,20 +222,7 @@ vhigh  high  0     {{vdd}}
 * ------------------------------------------------------------------------------
 * Ccal reset at 0 V and sampled at the trial level, then NRC moves 0.16 mV and
 * CLK rises at 7 us
-vpdt   pdts   0 pwl(0 {{vdd}} 0.5u {{vdd}} 0.5002u 0)
-vcsmpt csmpts 0 pwl(0 {{vdd}} 4u {{vdd}} 4.0002u 0)
-vclkt  clkts  0 pwl(0 0 7u 0 7.0002u {{vdd}})
-rpdt   pdts   pdt   1k
-rcsmpt csmpts csmpt 1k
-rclkt  clkts  clkt  1k
-vnrct  srct   0 pwl(0 0 1.5u 0 1.6u {TRIAL_LEVEL} 4.2u {TRIAL_LEVEL} 4.3u {TRIAL_LEVEL + 0.16e-3:.6g})
-rsrct  srct   nrct  10k
-cnett  nrct   0     32p
-xtran  vdda   0     nrct csmpt clkt qt pdt redac_comp
-xldnt  qlt    qt    0    0    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xldpt  qlt    qt    vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cldqt  qt     0     10f
-
+{comparator_fixture("t", "0.16e-3", "0 0 7u 0 7.0002u {vdd}")}
 * ------------------------------------------------------------------------------
 * Integration phase for .noise
 * ------------------------------------------------------------------------------
@@ -249,12 +258,12 @@ noise v(xcmp.xa, xcmp.xb) vnrc dec 50 {SEARCH_HZ:g} {COMP_TOP_HZ:g}
 * Window from xb at {WINDOW_START:g} V to {WINDOW_END:g} V. The transient starts from initial
 * conditions, because from the operating point of the held copy the first
 * time step collapsed.
-save v(xtran.xb)
+save v(xcmpt.xb)
 tran 1n 8u uic
 let t_start = -1
 let t_end = -1
-meas tran t_start when v(xtran.xb)={WINDOW_START:g} rise=1 from=7u
-meas tran t_end when v(xtran.xb)={WINDOW_END:g} rise=1 from=7u
+meas tran t_start when v(xcmpt.xb)={WINDOW_START:g} rise=1 from=7u
+meas tran t_end when v(xcmpt.xb)={WINDOW_END:g} rise=1 from=7u
 let window = -1
 if t_start > 0 & t_end > t_start
   let window = t_end - t_start
