@@ -272,7 +272,8 @@ noise estimate, 295 to 413 uV rms for one held sample, is mostly the buffer's
 noise frozen on Ch in track, and with it the SNDR is 55.4 to 57.5 dB. With a
 short Tdel the model of an arbitrary network reads 2.3 times the error of the
 exact ladder, while for this network the two agree within 0.001 LSB. The
-device-voltage run at ff_hot reads up to 2.22 V in the driver and 2.44 V in
-the sample-hold against the 1.98 V supply, and at a warm wake-up a p-well of
+device-voltage run at ff_hot (make stress on 862e292, extracted core with the
+schematic sample-hold) reads up to 2.22 V in the driver and 2.44 V in the
+sample-hold against the 1.98 V supply, and at a warm wake-up a p-well of
 the sample-hold forward-biases the BIN junctions by 0.53 V for 180 ns. Every
 unmet row stands in the pending list of the project.

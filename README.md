@@ -96,7 +96,7 @@ The make targets are listed in the following table.
 | `make any-network` | the model of any RC network (`CASE=` a case of `tests/cases/networks.toml`, `ARGS=` further options), with and without Tdel (below) |
 | `make test` | pytest, the sequencer and word testbenches, the layout, then `signoff run` on every configuration in `signoff/`, side by side |
 
-`make any-network` runs `scripts/any_network.py`, which maps an N-segment RC network and its driver onto the macro model from the modes of the ladder (`redacmeas/network.py`), runs the model with the sequencer over codes 16 to 1008 with Tdel and with Tdel = 0 at one word, and prints the same figures for an exact solution of the ladder as a check. A network is a case of `tests/cases/networks.toml` (`CASE=redac_tt`, `redac_budget` or `paper_40nm`) or is given by `--resistance`, `--capacitance`, `--parasitic`, `--r-high`, `--r-low`, `--segments` and `--delay` in clocks. The default word is the first whose trial H is not below its trial L, as the search stores it without offset; `--word` sets it, and `--exact-word` scales time for networks too fast for the 100 MHz clock. The driver and output path are ideal, so the figures are those of the network alone (model). For `CASE=redac_tt` it printed word 3308, largest DNL 0.188 LSB and INL 0.100 LSB with Tdel, and 1.675 and 0.844 LSB with Tdel = 0 (the ladder: 0.188, 0.100, 1.676 and 0.845 LSB). After a short Tdel the model's error is 2.3 times the ladder's (design notes, 11.5).
+`make any-network` runs `scripts/any_network.py`, which maps an N-segment RC network and its driver onto the macro model from the modes of the ladder (`redacmeas/network.py`), runs the model with the sequencer over codes 16 to 1008 with Tdel and with Tdel = 0 at one word, and prints the same figures for an exact solution of the ladder as a check. A network is a case of `tests/cases/networks.toml` (`CASE=redac_tt`, `redac_budget` or `paper_40nm`) or is given by `--resistance`, `--capacitance`, `--parasitic`, `--r-high`, `--r-low`, `--segments` and `--delay` in clocks. The default word is the first whose trial H is not below its trial L, as the search stores it without offset; `--word` sets it, and `--exact-word` scales time for networks too fast for the 100 MHz clock. The driver and output path are ideal, so the figures are those of the network alone (model). For `CASE=redac_tt` it printed, on 19bcc4e (model), word 3308, largest DNL 0.188 LSB and INL 0.100 LSB with Tdel, and 1.675 and 0.844 LSB with Tdel = 0 (the ladder: 0.188, 0.100, 1.676 and 0.845 LSB). After a short Tdel the model's error is 2.3 times the ladder's (design notes, 11.5).
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the path, prints `signoff/pending` and calls `make test`. The crossings of the ranges are run outside CI by `python3 scripts/crossings.py`, which writes `doc/results/crossings.csv`, and the device-voltage run by `make stress` (`benches/stress.sp` with `benches/stress.toml`, design notes, 8.4).
 
