@@ -99,12 +99,13 @@ run between the sequencer and the analog blocks inside the macro.
    The search is a binary search of 12 steps over M from 2048 to 6143 half
    clocks. Because each threshold is taken as M + 1/2, the stored word can
    reach 6144 when both orders end at the top of the range. Each step holds one trial on Ccal and compares it with the other on
-   the network. Trial H presets the network to ground and applies one high
-   bit; trial L presets it to VREF for 1,000 clocks and applies one low bit.
+   the network. Each trial presets the network for 1,000 clocks, trial H to
+   ground and trial L to VREF, and then applies one bit, high for H and low
+   for L.
    Before every held trial Ccal is cleared with the network. Order A holds H
    and order B holds L, and the stored word is the mean of the two thresholds,
    each taken as M + 1/2, less (M_A - M_B)^2 ln2 / (8 M), rounded to the
-   nearest half clock from 10 fraction bits. A search takes about 1.4 ms at tt. A search requested by CAL keeps
+   nearest half clock from 10 fraction bits. A search takes about 1.55 ms at tt. A search requested by CAL keeps
    HLD and OEN closed, so OUT holds the last code, and READY is low until the
    next track has completed.
 

@@ -195,3 +195,23 @@ bench at the three corners. The findings and their cover are listed below.
      - low
      - A frame stretches until its hold has lasted 1,000 clocks.
      - ``tests/logic/seq_quick_tb.sv`` loads 2048 and 6143 and checks bit lengths, hold and frame period.
+
+4 Finding after the reviews
+---------------------------
+
+The case below was found by a run outside the corners, after the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run that covers it
+   * - C13
+     - Slow transistors at 125 C: the tie leaked microamperes into NRC and PREG left 0.94 mV on trial H (DNL 3.89, 0.92 LSB).
+     - high
+     - Tie and precharge switches at L 0.8 um, trial presets 1,000 clocks.
+     - ``mid_dnl_ss_hot``, ``function_ss_hot``.

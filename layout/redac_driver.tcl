@@ -136,7 +136,7 @@ set rows {
         {well VSSA}
         {mos xgc_ref  nfet_01v8 1.0 0.15 gate_ref VDDA casc_ref}
         {well top_ref}
-        {mos xpc_ref  pfet_01v8_hvt 0.42 0.5 top_ref gate_ref VDDA}
+        {mos xpc_ref  pfet_01v8_hvt 0.42 0.8 top_ref gate_ref VDDA}
         {at $high_x}
         {well VSSA}
         {mos xbr_high nfet_01v8 1.0 0.15 bot_high  gate_high VREF}
@@ -144,7 +144,7 @@ set rows {
         {mos xsa_high nfet_01v8_lvt 0.84 0.15 gate_high VDDA sense_high}
         {mos xsn_high nfet_01v8 0.42 0.15 off_high sense_high VSSA}
         {well top_high}
-        {mos xpc_high pfet_01v8_hvt 0.42 0.5 top_high gate_high VDDA}
+        {mos xpc_high pfet_01v8_hvt 0.42 0.8 top_high gate_high VDDA}
         {well VDDA}
         {mos xsp_high pfet_01v8     3.0  0.15 off_high   sense_high VDDA}
         {mos xsr_high pfet_01v8_hvt 0.42 1.0  sense_high off_high   VDDA}
@@ -153,7 +153,7 @@ set rows {
         {mos xgc_low  nfet_01v8 1.0  0.15 gate_low VDDA     casc_low}
         {mos xsn_low  nfet_01v8 1.26 0.15 off_low  gate_low VSSA}
         {well VDDA}
-        {mos xpc_low  pfet_01v8_hvt 0.42 0.5  top_low gate_low VDDA}
+        {mos xpc_low  pfet_01v8_hvt 0.42 0.8  top_low gate_low VDDA}
         {mos xsp_low  pfet_01v8_hvt 3.0  0.15 off_low gate_low VDDA}
     }
     {

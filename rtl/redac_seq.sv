@@ -3,18 +3,18 @@
 // -----------------------------------------------------------------------------
 
 module redac_seq #(
-  parameter int FRAME_CLOCKS   = 25000,
-  parameter int WAKE_CLOCKS    = 2000,
-  parameter int PRESET_CLOCKS  = 200,
-  parameter int PRER_CLOCKS    = 1000,
-  parameter int TRACK_CLOCKS   = 500,
-  parameter int MIN_HOLD       = 1000,
-  parameter int GAP_CLOCKS     = 2,
-  parameter int SHARE_CLOCKS   = 400,
-  parameter int SETTLE_CLOCKS  = 300,
-  parameter int COMPARE_CLOCKS = 400,
-  parameter int DELAY_RESET    = 9,
-  parameter int M_BASE         = 2048
+  parameter int FRAME_CLOCKS        = 25000,
+  parameter int WAKE_CLOCKS         = 2000,
+  parameter int PRESET_CLOCKS       = 200,
+  parameter int TRIAL_PRESET_CLOCKS = 1000,
+  parameter int TRACK_CLOCKS        = 500,
+  parameter int MIN_HOLD            = 1000,
+  parameter int GAP_CLOCKS          = 2,
+  parameter int SHARE_CLOCKS        = 400,
+  parameter int SETTLE_CLOCKS       = 300,
+  parameter int COMPARE_CLOCKS      = 400,
+  parameter int DELAY_RESET         = 9,
+  parameter int M_BASE              = 2048
 ) (
   input  logic        CLK,
   input  logic        RST_N,
@@ -595,10 +595,12 @@ module redac_seq #(
             end
           end
 
-          // Held trial onto Ccal; Ccal is cleared with the network first
+          // Held trial onto Ccal; Ccal is cleared with the network first.
+          // Trial H keeps PREG for the whole trial preset, because a residue
+          // on trial H does not cancel between the orders.
           S_HELD_CLEAR: begin
             count <= count + 11'd1;
-            if (count == 11'(PRESET_CLOCKS - 1)) begin
+            if (count == (trial_high ? 11'(TRIAL_PRESET_CLOCKS - 1) : 11'(PRESET_CLOCKS - 1))) begin
               state <= S_HELD_OPEN;
               count <= '0;
             end
@@ -614,7 +616,7 @@ module redac_seq #(
 
           S_HELD_PRER: begin
             count <= count + 11'd1;
-            if (count == 11'(PRER_CLOCKS - 1)) begin
+            if (count == 11'(TRIAL_PRESET_CLOCKS - 1)) begin
               state <= S_HELD_BIT;
               count <= '0;
             end
@@ -655,7 +657,7 @@ module redac_seq #(
 
           S_LIVE_PRESET: begin
             count <= count + 11'd1;
-            if (count == (trial_high ? 11'(PRESET_CLOCKS - 1) : 11'(PRER_CLOCKS - 1))) begin
+            if (count == 11'(TRIAL_PRESET_CLOCKS - 1)) begin
               state <= S_LIVE_BIT;
               count <= '0;
             end
@@ -749,10 +751,9 @@ module redac_seq #(
         prog_data  = code_latched;
       end else if (state == S_HELD_OPEN && trial_high && count == 11'(GAP_CLOCKS - 1)) begin
         prog_start = 1'b1;
-      end else if (state == S_HELD_PRER && count == 11'(PRER_CLOCKS - 1)) begin
+      end else if (state == S_HELD_PRER && count == 11'(TRIAL_PRESET_CLOCKS - 1)) begin
         prog_start = 1'b1;
-      end else if (state == S_LIVE_PRESET &&
-                   count == (trial_high ? 11'(PRESET_CLOCKS - 1) : 11'(PRER_CLOCKS - 1))) begin
+      end else if (state == S_LIVE_PRESET && count == 11'(TRIAL_PRESET_CLOCKS - 1)) begin
         prog_start = 1'b1;
       end
       if (state != S_FRAME_PRESET) begin

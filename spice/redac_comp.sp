@@ -57,7 +57,7 @@ xtg2p  tieb  swoff VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.121
 * against NRC and is long to keep its drain-induced leakage into NRC small.
 xsw1   NRC   swon  mid   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, drain-induced leakage into NRC under 20 pA
 xsw2   mid   swon  ccal  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 holds an empty Ccal against VDDA
-xtie   mid   tieb  VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long hvt, negligible leakage while sampling
+xtie   mid   tieb  VDDA  VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long hvt, off-current in pA at every corner; the ss model passes uA at L 0.5
 
 * Junction leakage balance on Ccal
 * The p+ junctions of this dummy, gate and diffusions on Ccal, leak into Ccal what the

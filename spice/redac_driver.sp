@@ -69,7 +69,7 @@ xpdl2     enb_ref_late   enb_ref_d      VDDA           VDDA      sky130_fd_pr__p
 xcb_high  top_high bot_high sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; about 390 fF, more drive narrows the body-effect spread of R_H - R_L
 
 * Precharge and gate switches, n-wells on the boosted top plate
-xpc_high  top_high       gate_high      VDDA           top_high  sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges the capacitor between bits, long L for leakage
+xpc_high  top_high       gate_high      VDDA           top_high  sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges the capacitor between bits, L 0.8, the ss model passes nA at L 0.5
 xpg_high  gate_high      ctl_high       top_high       top_high  sky130_fd_pr__pfet_01v8_hvt  w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; connects the capacitor to the gate, sets the turn-on time
 
 * Control of the gate switch, tied to the bottom plate while on so that its
@@ -115,7 +115,7 @@ xsr_high  sense_high     off_high       VDDA           VDDA      sky130_fd_pr__p
 xcb_low   top_low VSSA sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; about 390 fF, the same boost as the high side
 
 * Precharge and gate switches, n-wells on VDDA because the top plate stays below it
-xpc_low   top_low        gate_low       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges the capacitor between bits, long L for leakage
+xpc_low   top_low        gate_low       VDDA           VDDA      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges the capacitor between bits, L 0.8, the ss model passes nA at L 0.5
 xpg_low   gate_low       ctl_low        top_low        VDDA      sky130_fd_pr__pfet_01v8_hvt  w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; connects the capacitor to the gate, sets the turn-on time
 
 * Control of the gate switch, closed only once the high-side sense reports its
@@ -150,7 +150,7 @@ xsp_low   off_low        gate_low       VDDA           VDDA      sky130_fd_pr__p
 xcb_ref   top_ref bot_ref sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, keeps 92 % of VDDA on the gate
 
 * Precharge and gate switches, n-wells on the boosted top plate
-xpc_ref   top_ref        gate_ref       VDDA           top_ref   sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges the capacitor between bits, long L for leakage
+xpc_ref   top_ref        gate_ref       VDDA           top_ref   sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; recharges the capacitor between bits, L 0.8, the ss model passes nA at L 0.5
 xpg_ref   gate_ref       ctl_ref        top_ref        top_ref   sky130_fd_pr__pfet_01v8_hvt  w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; connects the capacitor to the gate, sets the turn-on time
 
 * Control of the gate switch, tied to the bottom plate while on so that its
