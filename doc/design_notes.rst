@@ -468,6 +468,17 @@ corner named, on the schematic.
    which forward-biases the BIN junctions of xsbn and xs3 by 0.53 V for
    180 ns. That is a design fault of the sample-hold, not yet mended.
 
+8.5 Model bench stopped by a very weak high drive
+   With the precharge switches at 0.42/0.8 um (2.5), the planted fault that
+   draws the high-side boost capacitor 3 x 3 um gave the high drive a tau0 of
+   63.8 us at ss_cold, against 30.4 us for the low drive. The model bench
+   reads NRC one bit period into each drive, and that read fell after the end
+   of its run, so the bench stopped without figures, which is no catch. A bit
+   too long for the 30 us of its drive is now read 29.99 us in. With the fault
+   the bench then reads R_H - R_L of 975.7 kOhm at ss_cold (signoff sim on a
+   copy with the fault applied), and the nominal figures are unchanged,
+   because the bit is 14 to 23 us at the corners and at ss and 125 C.
+
 9 Drawn core
 ------------
 

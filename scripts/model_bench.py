@@ -151,9 +151,14 @@ echo "nrc_p2 = $&nrc_p2"
 echo "nrc_l_leak1 = $&nrc_l_leak1"
 echo "nrc_l_leak2 = $&nrc_l_leak2"
 * One bit period at this corner's tau0 on the half-clock grid, and NRC one such
-* period after each drive starts, where the bits read it
+* period after each drive starts, where the bits read it. A drive too weak for
+* its bit to end inside the 30 us of the drive is read 29.99 us in, so that
+* the run still gives its resistances.
 let tau_h = 10e-6 / ln((vref_read - nrc_h1) / (vref_read - nrc_h2))
 let bit_s = floor(tau_h * ln(2) / 5e-9 + 0.5) * 5e-9
+if bit_s > 29.99e-6
+  let bit_s = 29.99e-6
+end
 let t_hbit = 3e-6 + bit_s
 let t_lbit = 55e-6 + bit_s
 let nrc_h_bit = -1
