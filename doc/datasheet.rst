@@ -113,39 +113,41 @@ run between the sequencer and the analog blocks inside the macro.
 -----------------
 
 The figures in the following table come from ``.ci/run`` in a fresh clone on
-commit 2a22f38. The driver and the RC network are simulated as their extracted
+commit eed5001. The driver and the RC network are simulated as their extracted
 layouts, the other blocks as schematics with estimated wire loads, and the
 model is fitted from runs of those netlists. Least and greatest are over tt,
 ss_cold and ff_hot, and over the mismatch samples where a row names them. The
-last column gives the source of each row.
+row at ss and 125 C, with res and cap high, covers both ends of VDDA. The last
+column gives the source of each row.
 
 ======================================  =======  ======  =======  ========  ===========  =========
 Figure                                  Limit    Least   Typical  Greatest  Unit         Source
 ======================================  =======  ======  =======  ========  ===========  =========
-Mid-scale DNL, calibrated               0.6      0.009   0.040    0.130     LSB          extracted
-Mid-scale DNL with Tdel = 0                      1.63    1.85     2.06      LSB          extracted
-INL, codes 16 to 1008                   1        0.025   0.104    0.104     LSB          model
-Model against transistors, 511/512      0.5      0.139   0.151    0.216     LSB          model
+Mid-scale DNL, calibrated               0.6      0.012   0.033    0.149     LSB          extracted
+Mid-scale DNL, ss, 125 C, 1.62/1.98 V   0.6      0.238            0.307     LSB          extracted
+Mid-scale DNL with Tdel = 0                      1.64    1.85     2.01      LSB          extracted
+INL, codes 16 to 1008                   1        0.020   0.105    0.105     LSB          model
+Model against transistors, 511/512      0.5      0.133   0.149    0.217     LSB          model
 SNDR, full-scale sine, output noise     >= 58    55.37   56.41    57.45     dB           model
 SNDR, full-scale sine, no noise                  61.65   61.65    61.69     dB           model
 Output noise, one held sample                    295     351      413       uV rms       estimate
 Comparator noise, input-referred                 20.1    28.6     40.6      uV rms       estimate
-End-point deviation, codes 16 to 1008   1        0.032   0.061    3.25      LSB          extracted
+End-point deviation, codes 16 to 1008   1        0.026   0.057    3.33      LSB          extracted
 Gain, (V(1008) - V(16)) / 992 LSB       >= 0.95          0.9945             tt           extracted
-Warm wake-up to 0.5 LSB, code 1008      300      176.7   208.5    251.9     us           extracted
+Warm wake-up to 0.5 LSB, code 1008      300      176.6   209.0    251.8     us           extracted
 Supply current at 4 kS/s, VREF incl.    60               23.5               uA           extracted
 Power-down current, ff_hot              0.5                       0.023     uA           extracted
 Buffer phase margin                     >= 55    63.8    68.0     68.4      deg          schematic
 Leakage into NRC, ff_hot                100                       60.7      pA           extracted
 R_H - R_L of the driver                 400      46      46       111       Ohm          extracted
-Break-before-make gap                   1        0.34    0.47     0.76      ns           extracted
+Break-before-make gap                   1        0.35    0.47     0.76      ns           extracted
 Tdel over tau1 of the network           >= 5     5.89    7.62     10.14                  extracted
 Hold droop over one frame, nominal      78       1.4     1.4      11.8      uV           schematic
 Hold droop, eight samples at ff_hot     78       138.2            3293      uV           schematic
-Period word                                      2839    3472     4220      half clocks  extracted
+Period word                                      2840    3472     4220      half clocks  extracted
 ======================================  =======  ======  =======  ========  ===========  =========
 
-The end-point deviation of 3.25 LSB and the hold droop with mismatch are
+The end-point deviation of 3.33 LSB and the hold droop with mismatch are
 unmet, and both follow the buffer's track offset (section 7). The SNDR with
 the output noise misses the 58 dB stretch line, which gates nothing. The two
 noise rows are estimates from .noise, because ngspice has no periodic noise
@@ -162,25 +164,25 @@ frames each, at the word that the model's own search finds. Its parameters
 are fitted at each corner and sample from transistor runs of the extracted
 core, the sample-hold, the buffer and the comparator
 (``scripts/model_bench.py``). The figures in the following table come from
-``make inl-sweep`` in a fresh clone on commit aeaa3b0, nominal devices and
-five mismatch samples at each corner (``doc/results/inl_sweep.csv``, 18 runs
-in 28 minutes). INL and DNL are taken against the line through codes 16 and
+``make inl-sweep`` on commit eed5001, nominal devices and five mismatch
+samples at each corner (``doc/results/inl_sweep.csv``, 18 runs in 8.4
+minutes). INL and DNL are taken against the line through codes 16 and
 1008.
 
 ==========================================  ======  =============  =============  =============  ======
 Figure (model)                              Limit   tt             ss_cold        ff_hot         Unit
 ==========================================  ======  =============  =============  =============  ======
-INL, codes 16 to 1008                       1       0.036-0.104    0.004-0.062    0.013-0.061    LSB
-Largest DNL                                         0.041-0.174    0.007-0.113    0.012-0.092    LSB
-INL with Tdel = 0, same word                        1.04-1.16      1.06-1.13      1.06-1.13      LSB
-Largest DNL with Tdel = 0                           2.03-2.30      2.11-2.26      2.08-2.24      LSB
-First conversion after a code step                  0.117-0.122    0.110-0.115    0.129-0.134    LSB
-Mid-scale DNL drift, fixed word                     0.357-0.358    0.252          0.495-0.496    LSB/K
+INL, codes 16 to 1008                       1       0.022-0.105    0.007-0.055    0.020-0.065    LSB
+Largest DNL                                         0.009-0.173    0.010-0.105    0.010-0.093    LSB
+INL with Tdel = 0, same word                        1.04-1.15      1.06-1.13      1.05-1.15      LSB
+Largest DNL with Tdel = 0                           2.03-2.26      2.11-2.25      2.07-2.26      LSB
+First conversion after a code step                  0.117-0.121    0.110-0.115    0.129-0.134    LSB
+Mid-scale DNL drift, fixed word                     0.357-0.358    0.251-0.252    0.495-0.496    LSB/K
 SNDR, full-scale sine, output noise         >= 58   56.29-56.53    57.26-57.58    55.28-55.43    dB
-SNDR, full-scale sine, no noise                     61.65-61.69    61.68-61.70    61.68-61.69    dB
+SNDR, full-scale sine, no noise                     61.65-61.69    61.68-61.70    61.67-61.69    dB
 Output noise, one held sample (estimate)            345-358        288-305        409-418        uV rms
 Comparator noise (estimate)                         28.1-28.7      19.7-20.2      40.2-40.9      uV rms
-Model against transistors, codes 511/512    0.5     0.147-0.151    0.129-0.140    0.213-0.266    LSB
+Model against transistors, codes 511/512    0.5     0.148-0.153    0.127-0.142    0.213-0.264    LSB
 Period word found by the model                      3467-3476      4214-4225      2836-2844      half clocks
 ==========================================  ======  =============  =============  =============  ======
 
@@ -188,14 +190,14 @@ The largest DNL sits at mid-scale and smaller ones at the other major
 transitions (256, 768, 128 and so on), the pattern of a bit period that the
 half-clock grid misses by a fraction. Its size follows how far the stored
 word falls from the ideal bit period, so it is largest at tt in this run
-(0.174 LSB nominal), where the comparator offset moved the model's word to
+(0.173 LSB nominal), where the comparator offset moved the model's word to
 3471 (figure below). The step rows compare the first conversion
 after steps of 1 to 496 codes up and down from code 512 with the second
 conversion of the same code. The drift takes tau0 of the high drive at 5 K
 below and above the corner from the same core run and keeps the word, so it
 is the error of a word found at one temperature and used at another. The
 nominal model words are within one half clock of the conv runs of the whole
-circuit in the sign-off run (3471, 4220 and 2840 against 3472, 4219 and 2840
+circuit in the sign-off run (3471, 4220 and 2840 against 3472, 4220 and 2840
 at tt, ss_cold and ff_hot).
 
 .. image:: img/inl_dnl.png
@@ -226,7 +228,7 @@ model bench run at tt of the same sign-off run.
 
 The model does not reproduce every transistor result. Its buffer is an offset
 in track and in hold and a floor from a DC run, so it misses the error at
-code 16 that the whole circuit shows for one mismatch sample (2.92 LSB at tt,
+code 16 that the whole circuit shows for one mismatch sample (2.97 LSB at tt,
 section 7). The comparator's offset comes from a trip run and its noise from
 .noise, while its kickback and the sharing of Ccal are not fitted.
 
@@ -266,14 +268,14 @@ is not used. The effective capacitance at BIN is about 7 fF, so the first
 conversion after a full-scale step is off by up to 0.45 LSB.
 
 The model takes the buffer as an offset in track and in hold and a floor from
-a DC run, so it misses the code-16 error above and reads an INL of 0.04 LSB
-for the sample whose four codes miss the line by 2.92 LSB on transistors. The
+a DC run, so it misses the code-16 error above and reads an INL of 0.035 LSB
+for the sample whose four codes miss the line by 2.97 LSB on transistors. The
 comparator's kickback and the sharing of Ccal are not fitted. The output
 noise estimate, 295 to 413 uV rms for one held sample, is mostly the buffer's
 noise frozen on Ch in track, and with it the SNDR is 55.4 to 57.5 dB. With a
 short Tdel the model of an arbitrary network reads 2.3 times the error of the
 exact ladder, while for this network the two agree within 0.001 LSB. The
-device-voltage run at ff_hot (make stress on 862e292, extracted core with the
+device-voltage run at ff_hot (make stress on eed5001, extracted core with the
 schematic sample-hold) reads up to 2.22 V in the driver and 2.44 V in the
 sample-hold against the 1.98 V supply, and at a warm wake-up a p-well of
 the sample-hold forward-biases the BIN junctions by 0.53 V for 180 ns. Every

@@ -466,7 +466,9 @@ corner named, on the schematic.
    2.44 V, as ta1 is kicked 0.46 V below VSSA for 0.1 ns. At the warm wake-up
    the isolated p-well pwo sits on BOUT at 0.54 V while BIN is near 0 V,
    which forward-biases the BIN junctions of xsbn and xs3 by 0.53 V for
-   180 ns. That is a design fault of the sample-hold, not yet mended.
+   180 ns. That is a design fault of the sample-hold, not yet mended. A run
+   on eed5001, with the precharge switches at L = 0.8 um (2.5), gave the same
+   figures to 1 mV.
 
 8.5 Model bench stopped by a very weak high drive
    With the precharge switches at 0.42/0.8 um (2.5), the planted fault that

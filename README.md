@@ -31,40 +31,40 @@ The design follows "FPGA-Based Relaxation D/A Converters With Parasitics-Induced
 
 ## 2 Results
 
-Every figure below comes from `.ci/run` in a fresh clone on commit 2a22f38 (2026-12-21), which ran `signoff run` on `signoff/redac.toml` and `signoff/redac_core.toml` side by side, unless the row names `make corners` or `make inl-sweep`. The driver and the RC network are simulated as their extracted layouts (capacitance only); the comparator, sample-hold, buffer and bias are transistor schematics with estimated wire loads; the sequencer runs in d_cosim. Model figures come from the real-number model fitted at each corner and sample from runs of those netlists (`scripts/model_bench.py`).
+Every figure below comes from `.ci/run` in a fresh clone on commit eed5001 (2026-12-22), which ran `signoff run` on `signoff/redac.toml` and `signoff/redac_core.toml` side by side, unless the row names `make corners` or `make inl-sweep`. The driver and the RC network are simulated as their extracted layouts (capacitance only); the comparator, sample-hold, buffer and bias are transistor schematics with estimated wire loads; the sequencer runs in d_cosim. Model figures come from the real-number model fitted at each corner and sample from runs of those netlists (`scripts/model_bench.py`).
 
 The following table gives the rows of the specification and the worst case over the corners (tt; ss_cold at 1.62 V and -40 C; ff_hot at 1.98 V and 125 C) and the mismatch samples that each row names.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Mid-scale DNL, 511 to 512, calibrated word, five samples at tt | at most 0.6 LSB | 0.122 LSB | tt, sample 3 | extracted core |
-| Mid-scale DNL, stretch, every corner | at most 0.35 LSB | 0.130 LSB | ss_cold | extracted core |
-| INL 16 to 1008, five samples at tt | at most 1 LSB | 0.075 LSB | tt, sample 4 | model |
-| Model against a transistor run of the extracted core, codes 511 and 512 | at most 0.5 LSB | 0.216 LSB | ff_hot | model and extracted core |
+| Mid-scale DNL, 511 to 512, calibrated word, five samples at tt | at most 0.6 LSB | 0.149 LSB | tt, sample 5 | extracted core |
+| Mid-scale DNL, stretch, every corner | at most 0.35 LSB | 0.041 LSB | ss_cold | extracted core |
+| INL 16 to 1008, five samples at tt | at most 1 LSB | 0.089 LSB | tt, sample 4 | model |
+| Model against a transistor run of the extracted core, codes 511 and 512 | at most 0.5 LSB | 0.217 LSB | ff_hot | model and extracted core |
 | SNDR stretch, full-scale sine with the output noise estimate | at least 58 dB | 55.37 dB (missed, stretch) | ff_hot | model |
 | Whole circuit at typical, gain (V(1008) - V(16)) / 992 LSB | 0.95 to 1.005 | 0.9945 | tt | extracted core |
-| Whole circuit, codes 16, 511, 512 and 1008 from the end-point line, five samples at tt | at most 1 LSB | 2.92 LSB (unmet, pending) | tt, sample 5 | extracted core |
+| Whole circuit, codes 16, 511, 512 and 1008 from the end-point line, five samples at tt | at most 1 LSB | 2.97 LSB (unmet, pending) | tt, sample 5 | extracted core |
 | Buffer phase margin, 12.5 mV to 0.8 V, real loads, both input states | at least 55 deg | 63.8 deg | ff_hot | schematic |
 | Bias start-up ratio | 0.95 to 1.05 | 1.000 | every corner | schematic |
-| Warm wake-up to 0.5 LSB, code 1008 | at most 300 us | 251.9 us | ss_cold | extracted core |
+| Warm wake-up to 0.5 LSB, code 1008 | at most 300 us | 251.8 us | ss_cold | extracted core |
 | Analog power-down current, after conversions | at most 0.5 uA | 0.023 uA | ff_hot | extracted core |
 | Analog supply current at 4 kS/s, reference included | at most 60 uA | 23.5 uA | tt | extracted core |
 | Sequencer self-checking bench on the model | no failure | 0 | once | RTL and model |
 | Reset test in Icarus, unknown outputs | none | 0 | once | RTL |
 | Stock flow on sky130hd, routing DRC, antenna and unrouted nets | none | 0 | slow and fast | flow |
-| Stock flow, worst setup and hold slack at 100 MHz, 5 % derate | at least 0 ns | setup +0.087 ns, hold +0.166 ns | slow (setup), fast (hold) | flow |
+| Stock flow, worst setup and hold slack at 100 MHz, 5 % derate | at least 0 ns | setup +0.226 ns, hold +0.145 ns | slow (setup), fast (hold) | flow |
 
-The calibrated words were 3472, 4219 and 2840 half clocks at tt, ss_cold and ff_hot, and the model's own search found 3471, 4220 and 2840. At ss_cold the whole circuit found 4219 where the earlier run on a50fa2e found 4220, and with the word one half clock lower its mid-scale DNL rose from 0.044 to 0.130 LSB. At tt code 16 converts to 12.53 mV, 511 to 397.06 mV, 512 to 397.87 mV and 1008 to 783.23 mV (`make corners`). The gain includes the uniform loss of 0.36 % that Tdel causes. With Tdel = 0 at the same word the mid-scale DNL is 1.63 to 2.06 LSB in the whole circuit over the corners and samples, and the model gives an INL of 1.04 to 1.16 LSB and a largest DNL of 2.03 to 2.30 LSB (`make inl-sweep` on aeaa3b0), which is the parasitic error that the delay removes. A word found at one temperature moves the mid-scale DNL by 0.25, 0.36 and 0.50 LSB per kelvin at ss_cold, tt and ff_hot (model). The output noise of one held sample, estimated from .noise, is 295 to 413 uV rms over the corners, and the comparator's input-referred noise 20 to 41 uV rms (model bench). The INL and DNL curves and the spectrum are in the datasheet.
+The calibrated words were 3472, 4220 and 2840 half clocks at tt, ss_cold and ff_hot, and the model's own search found 3471, 4220 and 2840. With slow transistors and the passives high at 125 C the whole circuit stored 4614 and 4610 half clocks at 1.62 and 1.98 V, with a mid-scale DNL of 0.307 and 0.238 LSB and the four codes within 0.221 and 0.160 LSB of their line. At tt code 16 converts to 12.53 mV, 511 to 397.06 mV, 512 to 397.87 mV and 1008 to 783.24 mV. The gain includes the uniform loss of 0.36 % that Tdel causes. With Tdel = 0 at the same word the mid-scale DNL is 1.64 to 2.01 LSB in the whole circuit over the corners and samples, and the model gives an INL of 1.04 to 1.15 LSB and a largest DNL of 2.03 to 2.26 LSB (`make inl-sweep` on eed5001), which is the parasitic error that the delay removes. A word found at one temperature moves the mid-scale DNL by 0.25, 0.36 and 0.50 LSB per kelvin at ss_cold, tt and ff_hot (model). The output noise of one held sample, estimated from .noise, is 295 to 413 uV rms over the corners, and the comparator's input-referred noise 20 to 41 uV rms (model bench). The INL and DNL curves and the spectrum are in the datasheet.
 
 The project's own rows are given in the following table, from the same run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Tdel over tau1 of the network | at least 5 | 5.89 | ss_cold | extracted |
-| R_H - R_L of the driver, reference included | at most 400 Ohm | 110.8 Ohm | ff_hot | extracted |
-| Drive resistance difference from the model fit | at most 0.4 kOhm | 0.086 kOhm | tt | model fit on the extracted core |
+| R_H - R_L of the driver, reference included | at most 400 Ohm | 110.7 Ohm | ff_hot | extracted |
+| Drive resistance difference from the model fit | at most 0.4 kOhm | 0.093 kOhm | tt | model fit on the extracted core |
 | Break-before-make gap of the driver | at most 1 ns | 0.76 ns | ss_cold | extracted |
-| PRER residue 200 ns after release | at most 20 uV | 6.7 uV | ss_cold | extracted |
+| PRER residue 200 ns after release | at most 20 uV | 6.8 uV | ss_cold | extracted |
 | Leakage into NRC, every device on it, NRC and BOUT over the range | at most 100 pA | 60.7 pA | ff_hot | extracted driver and network |
 | Comparator decisions at +-0.16 mV | all right | all right | every corner | schematic |
 | Hold droop over one frame, eight samples | at most 78 uV | 3293 uV (unmet, pending) | ff_hot, sample 8 | schematic |
@@ -72,9 +72,11 @@ The project's own rows are given in the following table, from the same run.
 | First conversion after a full-scale step, eight samples | at most 390 uV | 640.4 uV (unmet, pending) | ff_hot, sample 8 | schematic |
 | OUT excursion through a track, nominal | at most 195 uV | 35.1 uV | ff_hot | schematic |
 | OUT excursion through a track, eight samples | at most 195 uV | 3301 uV (unmet, pending) | ff_hot, sample 8 | schematic |
-| End-point line with five samples at ss_cold and ff_hot | at most 1 LSB | 3.25 LSB (unmet, pending) | ff_hot, sample 5 | extracted core |
+| End-point line with five samples at ss_cold and ff_hot | at most 1 LSB | 3.33 LSB (unmet, pending) | ff_hot, sample 5 | extracted core |
+| Mid-scale DNL, slow transistors, res and cap high, 125 C, VDDA 1.62 and 1.98 V | at most 0.6 LSB | 0.307 LSB | 1.62 V | extracted core |
+| End-point line of the four codes at the same conditions | at most 1 LSB | 0.221 LSB | 1.62 V | extracted core |
 
-The largest open fault is the buffer's random track offset (sigma about 11 mV at tt). The input exchange cancels it in hold, but code 16 still needs the track output to reach 12.5 mV plus the offset, and in hold every junction on the held node sits at the offset, so the droop grows with it. Three attempts (design notes, Section 10) cut the offset sigma to 2.7 mV and met the end-point line on every sample at tt, but they moved OUT at ss_cold and slowed the warm wake-up there to 498 us, so the tree keeps the first design and the rows stand in `signoff/pending` with their records. The model does not reproduce that code-16 error (its buffer is an offset and a floor from a DC run), so its INL reads 0.04 LSB for the sample whose four-code line misses by 2.92 LSB. The effective capacitance at BIN is 7.1 to 7.6 fF, above the 4 fF bound of the architecture (Section 3).
+The largest open fault is the buffer's random track offset (sigma about 11 mV at tt). The input exchange cancels it in hold, but code 16 still needs the track output to reach 12.5 mV plus the offset, and in hold every junction on the held node sits at the offset, so the droop grows with it. Three attempts (design notes, Section 10) cut the offset sigma to 2.7 mV and met the end-point line on every sample at tt, but they moved OUT at ss_cold and slowed the warm wake-up there to 498 us, so the tree keeps the first design and the rows stand in `signoff/pending` with their records. The model does not reproduce that code-16 error (its buffer is an offset and a floor from a DC run), so its INL reads 0.035 LSB for the sample whose four-code line misses by 2.97 LSB. The effective capacitance at BIN is 7.1 to 7.6 fF, above the 4 fF bound of the architecture (Section 3).
 
 The layouts of the drawn core are in `doc/img/` (`layout_redac_rcnet.png`, `layout_redac_driver.png`), made by `scripts/layout_png.py` from the GDS that `make layout` builds. The plots of the cold wake-up with its conversions and of the warm wake-up at tt (`conv_tt.png`, `wakeup_tt.png`) were made by `scripts/plots.py` from the same run.
 
