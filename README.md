@@ -102,9 +102,29 @@ The make targets are listed in the following table.
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the path, prints `signoff/pending` and calls `make test`. The crossings of the ranges are run outside CI by `python3 scripts/crossings.py`, which writes `doc/results/crossings.csv`, and the device-voltage run by `make stress` (`benches/stress.sp` with `benches/stress.toml`, design notes, 8.4).
 
-A second `.ci/run` in a fresh clone on commit e316812, which adds the new device-voltage post with its tests and runs the flow on eight threads, gave the same figures and took 59 minutes (3,523 s) of wall time on 8 cores, one ngspice thread a run, far above the 30 minutes that CI aims at. `signoff/redac_core.toml` took 6 minutes of it (344 s) beside the other configuration and ended SIGNOFF PASS. `signoff/redac.toml` took 58 minutes (3,459 s), of which the planted faults took 12 minutes. The stock flow on the sequencer took 31 minutes (1,855 s) and sets the length of the run, since it starts about 15 minutes into the rows, after those ahead of it in the locked list. In that run each whole-circuit conversion took 9 to 14 minutes, the model bench 5 to 7 minutes a corner and sample, the wake-up bench 6 to 7 minutes and the sample-hold bench 1.5 to 2.5 minutes, with the cores shared by every run. On 2a22f38, with the flow on four threads, `.ci/run` took 75 minutes (4,473 s) and the flow 40 minutes. Device bypass in the conversion and wake-up benches and a 50 ns step cap in the sample-hold bench (design notes, 7.4) cut the conversion runs by a quarter and the sample-hold runs by three quarters. `make corners` took 38 minutes (on 3cb136f) and `make inl-sweep` 28 minutes (on aeaa3b0), each in a fresh clone.
+`.ci/run` in a fresh clone on commit 7280535, with an empty HOME and nothing else running on the machine, took 29.6 minutes (1,774 s) of wall time on 8 cores and 187 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time`), with one ngspice thread a run. `signoff/redac_core.toml` took 169 s beside the other configuration and ended SIGNOFF PASS. `signoff/redac.toml` took 1,733 s, of which the planted faults took 386 s, and ended SIGNOFF OPEN with every failed item on the pending list, and `.ci/run` exited 0. All three planted faults of `signoff/redac.toml` and the one of `signoff/redac_core.toml` were caught. The figures were equal to those of the run on eed5001 that section 2 quotes. On a machine with two cores the same CPU time would take at least 94 minutes, which was not measured.
 
-Both runs ended SIGNOFF OPEN for `signoff/redac.toml`, with every failed item on the pending list, and SIGNOFF PASS for `signoff/redac_core.toml`, and `.ci/run` exited 0. All three planted faults of `signoff/redac.toml` and the one of `signoff/redac_core.toml` were caught.
+The runs of each bench took the times in the following table, read from the run folders of that run. These are wall times. Each ngspice run has one thread, so its wall time exceeds its CPU time only while more runs than cores were active, and the flow runs on eight threads.
+
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| `conv`, whole circuit (corners, samples and the two points at ss and 125 C) | 20 | 3.8 to 6.1 | 99.1 |
+| `model`, fit and model run | 8 | 2.7 to 3.9 | 27.4 |
+| `flow`, stock OpenROAD flow on the sequencer | 1 | 16.0 | 16.0 |
+| `sh`, sample-hold | 11 | 0.7 to 1.4 | 11.1 |
+| `model` under the planted fault `weak_pullup` | 3 | 3.1 to 3.6 | 9.9 |
+| `wakeup` | 3 | 2.3 to 2.8 | 7.5 |
+| `core` (`signoff/redac_core.toml`) | 3 | 2.0 to 2.7 | 6.8 |
+| `buffer_ac` | 3 | 1.6 to 2.0 | 5.6 |
+| `comp` | 3 | 1.2 to 1.3 | 3.7 |
+| `driver` (`signoff/redac_core.toml`) | 3 | 0.7 to 0.8 | 2.3 |
+| `logic`, also under the fault `search_sign` | 2 | 0.4 to 0.5 | 0.9 |
+| `supply` | 1 | 0.7 | 0.7 |
+| `startup`, also under the fault `no_startup` | 6 | 0.1 | 0.7 |
+| `pdown` | 1 | 0.3 | 0.3 |
+| `rcnet` and `leak_nrc` | 4 | under 0.1 | 0.1 |
+
+Device bypass in the conversion and wake-up benches and a 50 ns step cap in the sample-hold bench (design notes, 7.4) cut the conversion runs by a quarter and the sample-hold runs by three quarters. `make corners` took 10.4 minutes and `make inl-sweep` 8.4 minutes on eed5001, each with the machine otherwise idle.
 
 ## 4 Layout of the sources
 
