@@ -105,7 +105,8 @@ run between the sequencer and the analog blocks inside the macro.
    Before every held trial Ccal is cleared with the network. Order A holds H
    and order B holds L, and the stored word is the mean of the two thresholds,
    each taken as M + 1/2, less (M_A - M_B)^2 ln2 / (8 M), rounded to the
-   nearest half clock from 10 fraction bits. A search takes about 1.55 ms at tt. A search requested by CAL keeps
+   nearest half clock from 10 fraction bits. A search takes about 1.55 ms at tt (conv in make corners on eed5001,
+   extracted core). A search requested by CAL keeps
    HLD and OEN closed, so OUT holds the last code, and READY is low until the
    next track has completed.
 

@@ -140,13 +140,14 @@ corner named, on the schematic.
    1.98 V and 4597 at 1.62 V, with a mid-scale DNL of 3.89 and 2.28 LSB and
    codes 16 to 1008 up to 1.94 and 1.18 LSB off their line (signoff sim on
    a604ef5, extracted core with the other blocks as schematics). With the
-   mended driver the core bench converts at 4608 there with a mid-scale DNL of
-   -0.07 LSB. The tie and the three precharge switches of the driver, which
-   had the same size, are now 0.42/0.8 um, which passes at most 65 pA over ss,
-   tt and ff, -40 to 125 C and up to 2.78 V. The same conv then stored 4607 at
-   1.98 V (0.22 LSB) and 4606 at 1.62 V (0.92 LSB, see 7.8). At ss, 1.8 V and
-   27 C it stored 4342 with a mid-scale DNL of 0.12 LSB. Note 3.5 met the same
-   bins in the bias.
+   mended driver the core bench (extracted) converts at 4608 there with a
+   mid-scale DNL of -0.07 LSB. The tie and the three precharge switches of the
+   driver, which had the same size, are now 0.42/0.8 um, which passes at most
+   65 pA over ss, tt and ff, -40 to 125 C and up to 2.78 V. The same conv,
+   with only these sizes changed, then stored 4607 at 1.98 V (0.22 LSB) and
+   4606 at 1.62 V (0.92 LSB, see 7.8), and at ss, 1.8 V and 27 C 4342 with a
+   mid-scale DNL of 0.12 LSB (signoff sim, before the change of 7.8). Note 3.5
+   met the same bins in the bias.
 
 3 Sampling switches and hold capacitor
 --------------------------------------
@@ -393,23 +394,24 @@ corner named, on the schematic.
 
 7.8 Trial H preset too short at slow transistors, 125 C and 1.62 V
    With the tie mended (2.5), conv at ss with res and cap high, 125 C and
-   1.62 V stored 4606 half clocks, where the core bench converts at 4612 with
-   a mid-scale DNL of -0.01 LSB, and read 0.92 LSB. In the waveforms of the
-   search the comparator decided at the same input difference in both orders
-   (3.31 to 3.48 mV 20 ns before CMPCLK), and trial L at each word ended
-   0.21 mV above its value at 1.98 V, near the 0.17 mV that the higher R_L
-   predicts. Trial H ended 0.14 mV above, where the higher R_H predicts
-   0.21 mV below. The PREG stack is slowest there, and the driver bench reads
-   0.94 mV on NRC at the end of its 2 us preset, against 0.22 mV at 1.98 V.
-   Half of it remains at the end of the bit, which accounts for the 0.35 mV. A
-   residue on trial H does not cancel between the orders, as for PRER, so
-   every trial preset now lasts TRIAL_PRESET_CLOCKS (1,000 clocks) and trial H
-   keeps PREG closed as long as trial L keeps PRER. The search takes about
-   0.2 ms longer. The frame preset stays at 200 clocks, because ten bits
-   attenuate its residue by about a thousand. conv then stored 4614 and 4610
-   at 1.62 and 1.98 V with a mid-scale DNL of 0.31 and 0.24 LSB, 4220 at
-   ss_cold (0.04 LSB), 3472 at tt (0.03 LSB) and 2840 at ff_hot (0.02 LSB),
-   all on nominal devices.
+   1.62 V stored 4606 half clocks, where the core bench (extracted) converts
+   at 4612 with a mid-scale DNL of -0.01 LSB, and read 0.92 LSB. In the
+   waveforms of the search the comparator decided at the same input difference
+   in both orders (3.31 to 3.48 mV 20 ns before CMPCLK), and trial L at each
+   word ended 0.21 mV above its value at 1.98 V, near the 0.17 mV that the
+   higher R_L predicts. Trial H ended 0.14 mV above, where the higher R_H
+   predicts 0.21 mV below. The PREG stack is slowest there, and the driver
+   bench reads 0.94 mV on NRC at the end of its 2 us preset, against 0.22 mV
+   at 1.98 V (extracted driver and network). Half of it remains at the end of
+   the bit, which accounts for the 0.35 mV. A residue on trial H does not
+   cancel between the orders, as for PRER, so every trial preset now lasts
+   TRIAL_PRESET_CLOCKS (1,000 clocks) and trial H keeps PREG closed as long as
+   trial L keeps PRER. The search takes about 0.2 ms longer. The frame preset
+   stays at 200 clocks, because ten bits attenuate its residue by about a
+   thousand. In the sign-off run on eed5001 conv then stored 4614 and 4610 at
+   1.62 and 1.98 V with a mid-scale DNL of 0.31 and 0.24 LSB, 4220 at ss_cold
+   (0.04 LSB), 3472 at tt (0.03 LSB) and 2840 at ff_hot (0.02 LSB), all on
+   nominal devices.
 
 8 Benches
 ---------
