@@ -411,7 +411,10 @@ corner named, on the schematic.
    thousand. In the sign-off run on eed5001 conv then stored 4614 and 4610 at
    1.62 and 1.98 V with a mid-scale DNL of 0.31 and 0.24 LSB, 4220 at ss_cold
    (0.04 LSB), 3472 at tt (0.03 LSB) and 2840 at ff_hot (0.02 LSB), all on
-   nominal devices.
+   nominal devices. The rows at ss and 125 C run on nominal devices only. The
+   search with mismatch samples is judged at tt by mid_dnl, and five samples
+   at both points here would add ten conv runs, about 50 CPU minutes, more
+   than CI has left of its 200.
 
 8 Benches
 ---------
