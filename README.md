@@ -102,7 +102,7 @@ The make targets are listed in the following table.
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the path, prints `signoff/pending` and calls `make test`. The crossings of the ranges are run outside CI by `python3 scripts/crossings.py`, which writes `doc/results/crossings.csv`, and the device-voltage run by `make stress` (`benches/stress.sp` with `benches/stress.toml`, design notes, 8.4).
 
-`.ci/run` in a fresh clone on commit 7280535, with an empty HOME and nothing else running on the machine, took 29.6 minutes (1,774 s) of wall time on 8 cores and 187 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time`), with one ngspice thread a run. `signoff/redac_core.toml` took 169 s beside the other configuration and ended SIGNOFF PASS. `signoff/redac.toml` took 1,733 s, of which the planted faults took 386 s, and ended SIGNOFF OPEN with every failed item on the pending list, and `.ci/run` exited 0. All three planted faults of `signoff/redac.toml` and the one of `signoff/redac_core.toml` were caught. The figures were equal to those of the run on eed5001 that section 2 quotes. On a machine with two cores the same CPU time would take at least 94 minutes, which was not measured. A second `.ci/run` in a fresh clone on 4201ad9, which differs only in documents, gave the same figures and verdicts but took 31.9 minutes (1,915 s) and 207 CPU minutes, so the 30 minutes on 8 cores and 200 CPU minutes that CI aims at are met in one of the two runs and missed by about 5 % in the other.
+`.ci/run` in a fresh clone on commit 7280535, with an empty HOME and nothing else running on the machine, took 29.6 minutes (1,774 s) of wall time on 8 cores and 187 CPU minutes in all (user and system time of every process it started, read with `/usr/bin/time`), with one ngspice thread a run. `signoff/redac_core.toml` took 169 s beside the other configuration and ended SIGNOFF PASS. `signoff/redac.toml` took 1,733 s, of which the planted faults took 386 s, and ended SIGNOFF OPEN with every failed item on the pending list, and `.ci/run` exited 0. All three planted faults of `signoff/redac.toml` and the one of `signoff/redac_core.toml` were caught. The figures were equal to those of the run on eed5001 that section 2 quotes. On a machine with two cores the same CPU time would take at least 94 minutes, which was not measured. A second `.ci/run` in a fresh clone on 4201ad9, which differs only in documents, gave the same verdicts and the same figures on every failing row (the others were not compared) but took 31.9 minutes (1,915 s) and 207 CPU minutes, so the 30 minutes on 8 cores and 200 CPU minutes that CI aims at are met in one of the two runs and missed by about 5 % in the other.
 
 The runs of each bench took the times in the following table, read from the run folders of that run. These are wall times. Each ngspice run has one thread, so its wall time exceeds its CPU time only while more runs than cores were active, and the flow runs on eight threads.
 
